@@ -1,0 +1,78 @@
+Doorza input offset of the first integrator with its DAC
+* The integrator has no DC operating point with its capacitor open, so its
+* outputs start at 0.9 V and the output drift over four clock periods, with
+* the DAC driven up and down in turn, is taken at 0 and +5 mV of input. The
+* offset is the input at which the drift would be zero. vos_test adds a known
+* offset at the input for the bench's own read-back test.
+
+.include spice/doorza_int1.sp
+.include spice/doorza_int2.sp
+
+.param period=488.28125n
+.param vin_diff=0
+.param vos_test=0
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vrp vrp_src 0 {vrefp}
+rrp vrp_src vrp 100
+crp vrp 0 10n
+vrn vrn_src 0 {vrefn}
+rrn vrn_src vrn 100
+crn vrn 0 10n
+
+* INPUT
+vcm_in cm_src 0 0.9
+vdiff diff 0 {vin_diff+vos_test}
+evip vip_src cm_src diff 0 0.5
+evin vin_src cm_src diff 0 -0.5
+rip vip_src vip 100
+rin vin_src vin 100
+
+* CLOCK AND A BIT THAT TOGGLES EVERY PERIOD
+vclk clk_src 0 pulse(0 {vdd} {period/4} 1n 1n {period/2-1n} {period})
+rclk clk_src clk 50
+vq q 0 pulse(0 {vdd} {period/4+3n} 0.2n 0.2n {period-0.2n} {2*period})
+vqb qb 0 pulse({vdd} 0 {period/4+3n} 0.2n 0.2n {period-0.2n} {2*period})
+
+xbias vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
+xlogic clk q qb ck up upb dn dnb join joinb dout vdd 0 doorza_rz_logic
+xint1 vip vin x1p x1n vrp vrn up upb dn dnb join joinb vcm ibias1 vdd 0 doorza_int1
+xint2 x1p x1n x2p x2n vrp vrn up upb dn dnb join joinb vcm ibias2 vdd 0 doorza_int2
+xcmp x2p x2n ck qcmp qbcmp vdd 0 doorza_comparator
+cdout dout 0 50f
+
+.ic v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+
+* The drift is a few mV on swings of 0.5 V; ngspice's default tolerance
+* leaves about 0.8 mV of error in the offset.
+.option reltol=1e-4
+
+.control
+set num_threads=1
+let tstop = 6 * 488.28125e-9
+let t_start = 1.25 * 488.28125e-9 - 5e-9
+let t_stop = 5.25 * 488.28125e-9 - 5e-9
+
+tran 0.2n $&tstop 0 2n
+meas tran v1p_start find v(x1p) at=$&t_start
+meas tran v1n_start find v(x1n) at=$&t_start
+meas tran v1p_stop find v(x1p) at=$&t_stop
+meas tran v1n_stop find v(x1n) at=$&t_stop
+let drift_zero = (v1p_stop - v1n_stop) - (v1p_start - v1n_start)
+
+alterparam vin_diff=5m
+reset
+tran 0.2n $&tstop 0 2n
+meas tran v5p_start find v(x1p) at=$&t_start
+meas tran v5n_start find v(x1n) at=$&t_start
+meas tran v5p_stop find v(x1p) at=$&t_stop
+meas tran v5n_stop find v(x1n) at=$&t_stop
+let drift_five = (v5p_stop - v5n_stop) - (v5p_start - v5n_start)
+
+let offset_mv = -5 * tran1.drift_zero / (drift_five - tran1.drift_zero)
+let drift_zero_mv = 1e3 * tran1.drift_zero
+let drift_five_mv = 1e3 * drift_five
+print drift_zero_mv drift_five_mv offset_mv
+.endc
+.end

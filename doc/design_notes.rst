@@ -1,0 +1,68 @@
+Design notes
+============
+
+Each failure met while building the first transistor-level loop is listed
+with its cause and its fix. Figures are from schematic simulations at the
+corner named.
+
+OTA
+---
+
+- The first cut's output common mode sat 93 mV high. The load-bias mirror
+  (MBP) at W = 1 um gave 0.86 uA instead of 1 uA through the narrow-width
+  effect, so the fixed load carried only 62 % of the current and the CMFB share
+  ran out of range. MBP became 2/4 um and the split was set near 80/20.
+- The 3-sigma input offset of the OTA was 3.26 mV with a 120 um2 input pair
+  and a small CMFB load device carrying 1.5 uA. The pair grew to 180 um2 and
+  the CMFB load became a long device at 0.8 uA, which gave 2.32 mV (30 seeds at
+  tt, OTA alone).
+- The CMFB phase margin fell to 51 deg at ff_hot once the sense resistors went
+  to 1 MOhm. A 100 fF capacitor across each sense resistor cancels the sense
+  pole, and the error pair's gm was halved, which gave 60 deg.
+- The high-side swing at ss_cold was limited to 1.43 V. The second-stage PMOS
+  was widened from 15 to 24 um.
+- A CMFB load device was 50 mV from triode at ff_hot with a 30 um second-stage
+  PMOS. It moved to 3/8 um with the second stage at 24 um, leaving 0.14 V.
+- An OTA with its inputs tied to its outputs (unity or inverting gain of one)
+  has a second operating point with the input pair starved and the outputs near
+  ground; 15 of 30 mismatch samples of the first test bench landed there. In
+  the integrators R1 and Rd1 set the input common mode, so they are not
+  affected, but any bench that ties the inputs to the outputs needs a nodeset
+  near 0.9 V.
+
+Bias and DAC
+------------
+
+- ngspice stops at ss on a pfet_01v8 of W = 0.42 um and L = 20 um with
+  "Pclm is not positive", a model check in that bin. The start-up pull-up uses
+  W = 0.5 um.
+- The kit's pfet_01v8 bins end at L = 20 um, so a 50 um device has no model.
+  The pull-up is two 20 um devices in series, which also brings its current
+  from 0.54 uA to 0.31 uA at tt.
+- The first bias core (PMOS 8/2 um) gave 6.3 uA with the outputs 2.6 % above
+  the core because of drain-voltage mismatch. The mirror moved to 16/4 um with
+  a longer core resistor, which gives 4.99 uA with 1.5 % between core and
+  outputs.
+- A pfet_01v8 diode needs 1.1 to 1.27 V at ss_cold, which starves the
+  degenerated side of the beta multiplier at 1.5 V. The bias mirrors are
+  pfet_01v8_lvt, with 64 um2 a device for matching.
+- The heads float between a head switch opening and the joining gate closing,
+  and keep driving the DAC resistors. Every nanosecond of that gap adds about
+  0.57 % to the pulse charge, the same for up and down, so it is a gain error.
+  The closing gap is held near or under 1 ns at ss_cold.
+
+Benches
+-------
+
+- The offset bench read 0.75 mV with ngspice's default tolerance and
+  -0.14 mV with reltol = 1e-4 on the same circuit, because the drift it
+  measures is a few millivolts on swings of half a volt. The bench sets
+  reltol = 1e-4 itself, and its read-back test recovers an added 3 mV within
+  1 %.
+- In the noise bench the window-open state first read 2.5 mV: the DAC current
+  had no DC balance, so the 100 GOhm servo railed the OTA. The bench now
+  applies 1.6 V of differential input in that state, which balances the DAC
+  current exactly because R1 is twice Rd1.
+- A loop-gain phase unwrapped from 1 Hz can carry a whole turn. With the Miller
+  capacitors at a quarter of their value the CMFB margin read 386 deg. Both
+  margins are now wrapped into -180 to 180 deg.

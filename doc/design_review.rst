@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and arithmetic, with a
+behavioural run of the loop's state equations and, for R8 and R9, an ngspice
+operating point of single kit devices. A second reading of the plan and the
+specification added S1 and S2. Each finding that held is listed with its fix
+and with the bench or run that covers it. "Later" marks a part that is not
+built yet; such parts stand on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - The integrator's loop gain is near -25 dB at 10 Hz because the
+       integrating capacitor has no DC path, so a 60 dB gain could never be
+       read from it, and the operating point rails the OTA.
+     - high
+     - The gain figure is the OTA's own gain (output over gate voltage) at
+       10 Hz with its load. Bandwidth and phase margin come from the loop gain
+       at its upper crossover. A 100 GOhm servo across each integrating
+       capacitor holds the operating point below 1 Hz.
+     - ``ota1`` and ``ota2`` benches, every corner
+   * - R2
+     - The first integrator alone has no DC operating point, so a mismatch
+       run of its output rails for most samples.
+     - high
+     - The outputs start at 0.9 V by ``.ic``, the DAC toggles up and down over
+       four periods, and the drift at 0 and +5 mV of input is interpolated to
+       zero drift.
+     - ``offset`` bench (30 samples); its read-back test adds 3 mV at the input
+   * - R3
+     - States scaled at the typical corner alone need about 1.0 V per side on
+       the second integrator at ff_hot.
+     - medium
+     - k1 = 0.3 and k2 = 0.1, with C1 = 6.51 pF, C2 = 6.25 pF, R2 = 234.4 kOhm
+       and Rd2 = 312.5 kOhm. The DAC resistors sit in their integrators.
+     - ``loop`` bench prints the largest excursion of each integrator output
+       (``v1_peak_v``, ``v2_peak_v``); the model's clipping is later
+   * - R4
+     - gm/Cc follows 1/(RC), so a 5 MHz design reads below 4 MHz at ss_cold.
+     - medium
+     - Loop bandwidth designed for 4.5 MHz at ss_cold. The compensation uses
+       the kit's MIM capacitor and poly resistor, so it tracks the integrator.
+     - ``ota1`` and ``ota2`` at every corner
+   * - R5
+     - Two modulator copies on one supply read twice the current.
+     - medium
+     - Each copy has its own supply source, and the larger current is printed.
+     - ``loop`` bench
+   * - R6
+     - A 1050-cycle agreement run with three copies exceeds the CI time.
+     - medium
+     - Agreement is taken at +-0.4 V over the loop's 50 + 200 cycles, each
+       density corrected by the first integrator's change of state.
+     - later (agreement bench)
+   * - R7
+     - An input pair sized for flicker alone gives 15.8 mV of 3-sigma offset.
+     - medium
+     - Input pair of 95 um2 or more a device, loads of 100 um2 or more (200 um2
+       for lvt).
+     - ``offset`` bench
+   * - R8
+     - A joining gate of 1.8 V devices is off at 0.9 V at ss_cold and 1.62 V,
+       so the heads drain through the DAC resistors and every pulse gains
+       2.5 to 4.5 percent.
+     - high
+     - The joining gate is an lvt transmission gate, and every head switch
+       stays under 250 Ohm at ss_cold. There is no dummy switch.
+     - ``loop`` bench prints the head voltage 10 ns after the window closes
+       (``head_mv``); ``dc`` row at ss_cold
+   * - R9
+     - A long pfet_01v8 needs 1.27 V of VSG at ss_cold, which puts the input
+       pair's drain below its source.
+     - high
+     - The PMOS that set the first-stage output are pfet_01v8_lvt.
+     - ``ota1`` and ``ota2`` at ss_cold; the 1.5 V crossing run
+   * - R10
+     - Through 1 kOhm on each reference pin the DAC current drops the
+       reference by about 9 mV, 0.6 percent of full scale at +-0.4 V.
+     - medium
+     - Every bench feeds the reference through 100 Ohm with a 10 nF bypass,
+       and the datasheet states that limit.
+     - ``loop`` bench sources; the 1 kOhm crossing run is later
+   * - R11
+     - Both return-to-zero edges jitter, so 100 ps rms costs 1.2 to 2.4 dB
+       against the 1 dB stretch row.
+     - medium
+     - None. It is the known price of a return-to-zero pulse, and the stretch
+       row will be printed unmet with its figure.
+     - later (model)
+   * - R12
+     - A Td of 8 ns doubles at ss_cold, giving about 22 ns of loop delay.
+     - medium
+     - Td near 6 ns at tt and at most 20 ns of loop delay at ss_cold, with Td
+       at ff_hot at least twice the comparator's decision time.
+     - ``loop`` bench ``eld_ns`` at every corner
+   * - R13
+     - A 2 uA beta-multiplier core gives 1.1 to 1.4 uA at ss_cold, too near
+       the 1 uA start-up row.
+     - low
+     - Core at 4 uA or more at tt.
+     - ``startup`` bench
+   * - R14
+     - The pulse width equals the clock's high time, so duty error is gain
+       error.
+     - low
+     - Duty of 50 +- 0.5 percent in the port table, exact in the benches.
+     - ``loop`` bench clock source; see S2
+   * - R15
+     - The length of the model's record was ambiguous.
+     - low
+     - The model's spectrum takes 2^16 clock periods of bitstream an amplitude.
+     - later (model)
+   * - S1
+     - The drawn first integrator has no configuration that holds it to DRC
+       and LVS, so a layout with a spacing error or an extra resistor strip
+       could pass every figure.
+     - high
+     - The drawn first integrator gets a configuration of kind analog with
+       its layout script, LVS schematic and extracted benches, and the loop
+       bench's delay row uses that netlist.
+     - later (layout); on the pending list
+   * - S2
+     - The clock's allowed duty error of +-0.5 percent is gain error of up to
+       0.5 percent of full scale at +-0.4 V, which the DC budget did not carry.
+     - medium
+     - Pending.
+     - Pending.

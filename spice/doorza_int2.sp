@@ -1,0 +1,53 @@
+* Second integrator of the Doorza loop
+
+* OPEN CORE
+.subckt doorza_int2_core vinp vinn outp outn sump sumn gatep gaten cms cmg
++ vrefp vrefn up upb dn dnb join joinb vcm ibias vdd vss
+
+* input resistors, 3 x 78.125 kOhm units a side
+xr2p1 vinp r2p_a vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2p2 r2p_a r2p_b vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2p3 r2p_b sump vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n1 vinn r2n_a vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n2 r2n_a r2n_b vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n3 r2n_b sumn vss sky130_fd_pr__res_high_po w=1 l=239.34
+
+* DAC resistors, 4 units a side
+* headp feeds sump: with q = 1 (up) the output is pulled down.
+xrd2p1 headp rdp_a vss sky130_fd_pr__res_high_po w=1 l=239.34
+xrd2p2 rdp_a rdp_b vss sky130_fd_pr__res_high_po w=1 l=239.34
+xrd2p3 rdp_b rdp_c vss sky130_fd_pr__res_high_po w=1 l=239.34
+xrd2p4 rdp_c sump vss sky130_fd_pr__res_high_po w=1 l=239.34
+xrd2n1 headn rdn_a vss sky130_fd_pr__res_high_po w=1 l=239.34
+xrd2n2 rdn_a rdn_b vss sky130_fd_pr__res_high_po w=1 l=239.34
+xrd2n3 rdn_b rdn_c vss sky130_fd_pr__res_high_po w=1 l=239.34
+xrd2n4 rdn_c sumn vss sky130_fd_pr__res_high_po w=1 l=239.34
+
+* integrating capacitors, 4 x 1.5625 pF units a side
+xc2p1 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+xc2p2 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+xc2p3 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+xc2p4 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+xc2n1 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+xc2n2 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+xc2n3 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+xc2n4 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+
+xota gatep gaten outp outn vcm cms cmg ibias vdd vss doorza_ota
+xdac headp headn vrefp vrefn up upb dn dnb join joinb vdd vss doorza_dac
+
+* estimated wire loads
+cw_sump sump vss 30f
+cw_sumn sumn vss 30f
+cw_outp outp vss 40f
+cw_outn outn vss 40f
+cw_headp headp vss 20f
+cw_headn headn vss 20f
+.ends doorza_int2_core
+
+* CLOSED INTEGRATOR
+.subckt doorza_int2 vinp vinn outp outn vrefp vrefn up upb dn dnb join joinb
++ vcm ibias vdd vss
+xcore vinp vinn outp outn sump sumn sumn sump cms cms vrefp vrefn up upb dn dnb
++ join joinb vcm ibias vdd vss doorza_int2_core
+.ends doorza_int2
