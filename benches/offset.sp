@@ -1,9 +1,10 @@
 Doorza input offset of the first integrator with its DAC
-* The integrator has no DC operating point with its capacitor open, so its
-* outputs start at 0.9 V and the output drift over four clock periods, with
-* the DAC driven up and down in turn, is taken at 0 and +5 mV of input. The
-* offset is the input at which the drift would be zero. vos_test adds a known
-* offset at the input for the bench's own read-back test.
+* The integrator has no DC operating point with its capacitor open, so a kit
+* nfet across each integrating capacitor holds it in feedback until 20 ns and
+* then opens. The output drift over four clock periods, with the DAC driven up
+* and down in turn, is taken at 0 and +5 mV of input, and the offset is the
+* input at which the drift would be zero. vos_test adds a known offset at the
+* input for the bench's own read-back test.
 
 .include spice/doorza_int1.sp
 .include spice/doorza_int2.sp
@@ -37,12 +38,30 @@ vqb qb 0 pulse({vdd} 0 {period/4+3n} 0.2n 0.2n {period-0.2n} {2*period})
 
 xbias vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
 xlogic clk q qb ck up upb dn dnb join joinb dout vdd 0 doorza_rz_logic
-xint1 vip vin x1p x1n vrp vrn up upb dn dnb join joinb vcm ibias1 vdd 0 doorza_int1
-xint2 x1p x1n x2p x2n vrp vrn up upb dn dnb join joinb vcm ibias2 vdd 0 doorza_int2
+xint1 vip vin x1p x1n sum1p sum1n sum1n sum1p cms1 cms1 vrp vrn up upb dn dnb
++ join joinb vcm ibias1 vdd 0 doorza_int1_core
+xint2 x1p x1n x2p x2n sum2p sum2n sum2n sum2p cms2 cms2 vrp vrn up upb dn dnb
++ join joinb vcm ibias2 vdd 0 doorza_int2_core
+
+* START-UP RESET ACROSS THE INTEGRATING CAPACITORS
+* A plain .ic on the outputs leaves a mismatched OTA's first stage railed in
+* the operating point, and the outputs then slew to a rail when released. A
+* kit nfet in series with 1 MOhm of res_high_po holds each integrator at a
+* gain of about -12 until 20 ns and then opens. The resistor keeps the input
+* common mode on R1 and Rd1, because an OTA with its inputs tied straight to
+* its outputs can also settle with its input pair starved.
+vreset reset 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+xreset1p x1p reset rst1p 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset1n x1n reset rst1n 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset2p x2p reset rst2p 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset2n x2n reset rst2n 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrreset1p rst1p sum1p 0 sky130_fd_pr__res_high_po_0p35 l=995
+xrreset1n rst1n sum1n 0 sky130_fd_pr__res_high_po_0p35 l=995
+xrreset2p rst2p sum2p 0 sky130_fd_pr__res_high_po_0p35 l=995
+xrreset2n rst2n sum2n 0 sky130_fd_pr__res_high_po_0p35 l=995
+.nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
 xcmp x2p x2n ck qcmp qbcmp vdd 0 doorza_comparator
 cdout dout 0 50f
-
-.ic v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
 
 * The drift is a few mV on swings of 0.5 V; ngspice's default tolerance
 * leaves about 0.8 mV of error in the offset.
