@@ -51,6 +51,32 @@ Bias and DAC
   0.57 % to the pulse charge, the same for up and down, so it is a gain error.
   The closing gap is held near or under 1 ns at ss_cold.
 
+Comparator and RZ logic
+-----------------------
+
+- A single RC delay stage gave Td 0.28 ns apart on the rising and falling
+  clock edges, because the sensing inverter's threshold is not at mid-supply.
+  Td is now two equal inverting RC stages, each followed by a sharpening
+  inverter, so each edge sees one rising and one falling ramp.
+- With the head enables waiting on the joining gate's complement alone, DAC
+  pulses came out 0.4 to 0.8 ns short of the clock's high time. A delayed
+  window tap now opens the heads only after the joining gate has closed, and
+  widened pfets in that chain removed 0.08 ns of rise and fall skew.
+- The NAND latch loaded the StrongARM outputs by a gate capacitance that
+  depended on the latch state, so at +-1 mV the comparator repeated its last
+  decision. Two inverters on each side now give equal loads, and the residual
+  is under 0.1 mV.
+- Head charge keeps draining through the DAC resistors until the joining gate
+  closes, which made pulses 0.42 ns long at tt and 0.69 ns at ss_cold. The
+  head switches now close about 0.35 ns early, which leaves 0.08 ns or less.
+- The comparator's offset is about 4 mV rms at tt (ten seeds), above the few
+  millivolts aimed at. It is shaped by both integrators and moves no row; the
+  fix, if needed, is larger latch devices at some cost in decision time.
+- A maximum time step near 1 ns made ngspice take wrong comparator decisions
+  below about 5 mV of input in the block bench, which ran with 50 ps. The loop
+  bench runs with a 5 ns maximum step to stay within the CI time, so its
+  decisions at the smallest inputs are not exact.
+
 Benches
 -------
 
@@ -59,6 +85,13 @@ Benches
   measures is a few millivolts on swings of half a volt. The bench sets
   reltol = 1e-4 itself, and its read-back test recovers an added 3 mV within
   1 %.
+- The offset bench first started its integrators by ``.ic`` on the outputs.
+  With mismatch, the operating point then holds the OTA's first stage railed,
+  and on release the outputs slewed to a rail in a few samples, which read
+  offsets above 100 mV. A reset switch straight across each capacitor put the
+  OTA in unity feedback, where some samples settled in the starved state. The
+  bench now holds each integrator at a gain of about -12 through a kit nfet and
+  1 MOhm until 20 ns, and 30 samples at tt read 6.9 mV (3 sigma).
 - In the noise bench the window-open state first read 2.5 mV: the DAC current
   had no DC balance, so the 100 GOhm servo railed the OTA. The bench now
   applies 1.6 V of differential input in that state, which balances the DAC

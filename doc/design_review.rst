@@ -126,10 +126,14 @@ built yet; such parts stand on the pending list (``signoff/pending``).
      - The drawn first integrator gets a configuration of kind analog with
        its layout script, LVS schematic and extracted benches, and the loop
        bench's delay row uses that netlist.
-     - later (layout); on the pending list
+     - later (layout); on the pending list as ``doorza_int1_layout``
    * - S2
      - The clock's allowed duty error of +-0.5 percent is gain error of up to
        0.5 percent of full scale at +-0.4 V, which the DC budget did not carry.
      - medium
-     - Pending.
-     - Pending.
+     - The DC row is also held with a 49.5 percent duty, the end of the range
+       that adds to the circuit's own gain error (switch and reference
+       resistance shorten the charge). The loop reads 1 percent of full scale
+       there at every corner, against 2.
+     - ``loop_duty`` bench, row ``dc_duty`` of the project's own
+       configuration

@@ -43,9 +43,9 @@ close $channel
 set script [file join $folder dac.gp]
 set channel [open $script w]
 puts $channel [string map [list @DATA@ [file join $folder dac.txt] @PNG@ [file join $root doc dac_current.png]] {
-set terminal pngcairo size 800,480 font ",10"
+set terminal pngcairo size 800,640 font ",10"
 set output "@PNG@"
-set multiplot layout 2,1
+set multiplot layout 3,1
 set lmargin 10
 set ylabel "clk (V)"
 set yrange [-0.2:2.0]
@@ -58,6 +58,11 @@ set format x "%g"
 set autoscale y
 set title "first DAC, differential resistor current (Rd1 taken at 125 kOhm), tone run at tt" offset 0,-0.5
 plot "@DATA@" using 1:3 with lines lw 1.5 notitle
+set title "first rising edge: clk / vdd and DAC current / 3.2 uA; the gap is the excess loop delay" offset 0,-0.5
+set ylabel "normalised"
+set xrange [15:50]
+set yrange [-1.2:1.2]
+plot "@DATA@" using 1:($2/1.8) with lines lw 1.5 title "clk", "@DATA@" using 1:($3/3.2) with lines lw 1.5 title "DAC current"
 unset multiplot
 }]
 close $channel

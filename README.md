@@ -1,0 +1,143 @@
+# Doorza
+
+Doorza is a second-order continuous-time delta-sigma modulator IP for the
+audio and sensor ADC of a low-power SKY130 microcontroller. It converts a
+16 kHz band at an oversampling ratio of 64 with a single-bit quantizer, clocked
+at 2.048 MHz from the bench. Full scale is +-0.8 V differential, set by the
+reference pins.
+
+The feedback pulse returns to zero. Each DAC pulse is timed by a window that
+is the buffered clock delayed by a fixed Td of about 6 ns, so every pulse lasts
+exactly the clock's high time, carries one rising and one falling edge, and
+does not depend on the comparator's decision time. While the window is closed
+an lvt transmission gate joins the two DAC heads and the differential DAC
+current is zero. By the impulse-invariant transform for a pulse over the first
+half period the loop filter is -(2 + 2.5s)/s^2, so the DAC gains are 2 at the
+input and 2.5 after the first integrator.
+
+```
+                 R1    C1                 R2    C2
+  vinp, vinn ---/\/\--+--||--+    x1  ---/\/\--+--||--+   x2   +------------+
+                      |      |                 |      |  ----> | comparator |--- q, qb
+                Rd1 /\/\  OTA1 --------+  Rd2 /\/\  OTA2       +------------+     |
+                      |                |        |                    ^ ck         v
+                  DAC1 heads           |    DAC2 heads               |     +-------------+
+                      ^                |        ^                    +-----|  RZ logic   |<-- clk
+                      +---- up, dn, join (break-before-make) --------------|  Td window  |--> dout
+                                                                           +-------------+
+  bias: beta multiplier with start-up -> ibias1, ibias2; vcm = (vrefp + vrefn) / 2
+```
+
+## Results
+
+Every figure below is from the schematic (xschem netlists of the leaf cells,
+with junction areas and estimated wire loads), made by
+`signoff sim signoff/doorza.toml BENCH --corner CORNER` on the sources of this
+commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low), each
+with vrefp = 1.3 V and vrefn = 0.5 V. No figure here comes from an extracted
+layout or from the model, neither of which exists yet.
+
+| figure | bench | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| DC error at +-0.4 V, 200 cycles (% FS) | loop | 0 | 0 | 0 | 2 |
+| DC error at 49.5 % clock duty (% FS) | loop_duty | 1 | 1 | 1 | 2 |
+| excess loop delay, worst cycle (ns) | loop | 7.45 | 11.13 | 5.25 | 24 |
+| supply current, DAC reference current excluded (uA) | loop | 87.3 | 61.7 | 121.9 | 160 at tt |
+| first OTA gain at 10 Hz with its load (dB) | ota1 | 72.2 | 71.4 | 70.6 | 60 |
+| first integrator loop UGB (MHz) | ota1 | 6.62 | 5.40 | 8.24 | 4 |
+| first integrator phase margin (deg) | ota1 | 91.0 | 94.5 | 87.6 | 55 |
+| first OTA CMFB phase margin (deg) | ota1 | 66.6 | 70.6 | 62.7 | 55 |
+| second OTA gain at 10 Hz with its load (dB) | ota2 | 77.4 | 76.5 | 75.5 | 60 |
+| second integrator loop UGB (MHz) | ota2 | 6.93 | 5.65 | 8.62 | 4 |
+| second integrator phase margin (deg) | ota2 | 89.8 | 93.7 | 86.0 | 55 |
+| second OTA CMFB phase margin (deg) | ota2 | 66.4 | 70.5 | 62.1 | 55 |
+| bias current after a supply ramp from 0 V (uA) | startup | 4.98 | 3.42 | 7.04 | 1 |
+| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | 25.7 | 30.6 | 27.8 | 60 |
+| input offset, 3 sigma of 30 mismatch samples (mV) | offset | 6.95 | 7.26 | 6.96 | 12 |
+
+The DC error reads exactly zero because a second-order loop at a DC input of
+half full scale settles into a periodic pattern whose density is exactly 0.5.
+The noise is an estimate, because ngspice has no periodic noise analysis: the
+noise power of the first integrator with its DAC is averaged over the two
+states the DAC spends half of each period in.
+
+The peak SNDR row, the agreement between model and transistors, the two
+stretch rows, the decimator and its flow, and the drawn first integrator are
+not built yet. They stand on the pending list (`signoff/pending`), which CI
+prints.
+
+## Ports of doorza_modulator
+
+| port | direction | level |
+|---|---|---|
+| vinp, vinn | in | +-0.8 V differential full scale, common mode 0.9 V |
+| clk | in | 2.048 MHz, duty 50 +- 0.5 %, 0 to vdd |
+| vrefp, vrefn | in | 1.3 V and 0.5 V, source impedance of 100 Ohm or less with a bypass capacitor |
+| dout | out | NRZ bit, 1 for positive input, valid from Td after the rising clock edge to the next rising edge |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+
+The reference limit matters because each window draws 3.2 uA through the first
+DAC and 1.3 uA through the second from vrefp and returns it into vrefn. The
+pulse width is the clock's high time, so duty error is gain error.
+
+## Project
+
+| folder | content |
+|---|---|
+| cells | xschem leaf cells (doorza_ota, doorza_comparator, doorza_rz_logic, doorza_dac, doorza_bias); cells/gen holds the scripts that write them |
+| spice | integrators and modulator as SPICE subcircuits |
+| benches | ngspice testbenches, one for each row |
+| scripts | the loop bench's figures, the tone run and the DAC plot (Tcl) |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | unit tests of the project's own measurements, test cases and the planted fault |
+| doc | design review, design notes and plots |
+
+The schematics are written by the scripts in cells/gen from their size tables
+(`make schematics`), and sign-off checks that the committed schematics equal
+freshly generated ones. Netlists are made from the schematics by xschem and are
+not committed.
+
+## Tools
+
+The project needs ngspice 45, xschem with the SKY130 kit under `PDK_ROOT`,
+Tcl 8.6, Python 3 (schematic generators) and gnuplot (plots only). Sign-off is
+the machine's `signoff` command: only a last line of `SIGNOFF PASS` is signed
+off. While rows stand on the pending list it ends in `SIGNOFF OPEN`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | netlists the cells and runs the loop at tt, printing bit density, loop delay and supply current |
+| `make test` | unit tests of the project's measurements, then the whole `signoff run signoff/doorza.toml` |
+| `make tone` | the loop at tt with a 1 kHz tone at -6 dBFS over one tone period, filtered by sinc3 over 64 and fitted to a sine (outside CI) |
+| `make plot` | `doc/dac_current.png` from the tone run |
+| `make pending` | prints the pending list |
+
+## Runs outside CI
+
+`make tone` ran the whole loop at tt (schematic) with a 1 kHz tone at
+-6 dBFS (0.4 V differential peak), 64 settling periods and then one tone
+period of 2048 clock periods, in 508 s of ngspice. The bitstream, filtered by
+sinc3 over 64 with its first two words dropped, gave 30 words, to which a
+1 kHz sine was fitted:
+
+| figure | value |
+|---|---|
+| fitted amplitude (of full scale, input 0.5) | 0.5007 |
+| amplitude error | +0.13 % |
+| offset | -0.001 % FS |
+| rms residual of the 30 words | 0.017 % FS |
+
+Thirty words are far too few for a spectrum, so the residual is a check that
+the loop follows a tone, not an SNDR figure. The peak SNDR row belongs to the
+model.
+
+`make plot` drew `doc/dac_current.png` from the same run: the clock and the
+first DAC's differential resistor current over four periods, and the first
+rising edge at a finer scale. Every pulse returns to zero while the clock is
+low, and the current edge follows the clock edge by the excess loop delay
+(about 7 ns at tt).
+
+![DAC current](doc/dac_current.png)
