@@ -56,6 +56,11 @@ layout or from the model, neither of which exists yet.
 | input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | 25.7 | 30.6 | 27.8 | 60 |
 | input offset, 3 sigma of 30 mismatch samples (mV) | offset | 6.95 | 7.26 | 6.96 | 12 |
 
+Sign-off runs the mismatch samples of the offset row at tt only; the ss_cold
+and ff_hot offsets above are from `signoff sim` runs of the same bench at
+those corners. The whole `signoff run` of this commit (in CI, about 4 minutes
+on 8 cores) gave the same figures for every row it judges.
+
 The DC error reads exactly zero because a second-order loop at a DC input of
 half full scale settles into a periodic pattern whose density is exactly 0.5.
 The noise is an estimate, because ngspice has no periodic noise analysis: the
