@@ -1,5 +1,5 @@
 # Device tables for doorza_comparator and doorza_rz_logic.
-# Sizes are tuned here, then gen.py writes the schematics.
+# Sizes are tuned here, then logic_schematic.py writes the schematics.
 
 def n(name, d, g, s, W, L, note="", kind="nfet_01v8"):
     return dict(kind=kind, name=name, W=W, L=L, note=note,
