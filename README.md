@@ -31,9 +31,9 @@ input and 2.5 after the first integrator.
 ## Results
 
 Every figure below is from the schematic (xschem netlists of the leaf cells,
-with junction areas and estimated wire loads), made by
-`signoff sim signoff/doorza.toml BENCH --corner CORNER` on the sources of this
-commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+with junction areas and estimated wire loads), made by the whole
+`signoff run signoff/doorza.toml` that CI ran on these sources (its
+`spec/values.csv`), except where a note says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low), each
 with vrefp = 1.3 V and vrefn = 0.5 V. No figure here comes from an extracted
 layout or from the model, neither of which exists yet.
@@ -42,7 +42,7 @@ layout or from the model, neither of which exists yet.
 |---|---|---|---|---|---|
 | DC error at +-0.4 V, 200 cycles (% FS) | loop | 0 | 0 | 0 | 2 |
 | DC error at 49.5 % clock duty (% FS) | loop_duty | 1 | 1 | 1 | 2 |
-| excess loop delay, worst cycle (ns) | loop | 7.45 | 11.13 | 5.25 | 24 |
+| excess loop delay, worst cycle (ns) | loop | 7.04 | 11.13 | 5.25 | 24 |
 | supply current, DAC reference current excluded (uA) | loop | 87.3 | 61.7 | 121.9 | 160 at tt |
 | first OTA gain at 10 Hz with its load (dB) | ota1 | 72.2 | 71.4 | 70.6 | 60 |
 | first integrator loop UGB (MHz) | ota1 | 6.62 | 5.40 | 8.24 | 4 |
@@ -57,9 +57,9 @@ layout or from the model, neither of which exists yet.
 | input offset, 3 sigma of 30 mismatch samples (mV) | offset | 6.95 | 7.26 | 6.96 | 12 |
 
 Sign-off runs the mismatch samples of the offset row at tt only; the ss_cold
-and ff_hot offsets above are from `signoff sim` runs of the same bench at
-those corners. The whole `signoff run` of this commit (in CI, about 4 minutes
-on 8 cores) gave the same figures for every row it judges.
+and ff_hot offsets above are from `signoff sim signoff/doorza.toml offset
+--corner CORNER` runs of the same bench. The whole sign-off run took about
+4 minutes on 8 cores.
 
 The DC error reads exactly zero because a second-order loop at a DC input of
 half full scale settles into a periodic pattern whose density is exactly 0.5.
