@@ -3,6 +3,6 @@ Doorza loop at -0.4 V and +0.4 V DC, clock duty 49.5 %
 * (50 +- 0.5 %) takes 1 % off the feedback charge, in the same direction as
 * the switch and reference resistance.
 
-.param duty=0.495
+.param duty=0.495 rref=100
 .include benches/loop_body.sp
 .end

@@ -7,6 +7,7 @@ Doorza input offset of the first integrator with its DAC
 * input for the bench's own read-back test.
 
 .include spice/doorza_int1.sp
+.include spice/doorza_int1_core.sp
 .include spice/doorza_int2.sp
 
 .param period=488.28125n

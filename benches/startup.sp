@@ -3,23 +3,8 @@ Doorza bias start-up from a supply ramp
 * the core, flowing into the first OTA's bias diode. The zero-current state
 * gives nanoamps there.
 
-.param ramp=10u
-
-* SUPPLY AND REFERENCE RAMPED FROM 0 V
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vrp vrp_src 0 pwl(0 0 {ramp} {vrefp})
-rrp vrp_src vrp 100
-crp vrp 0 10n
-vrn vrn_src 0 pwl(0 0 {ramp} {vrefn})
-rrn vrn_src vrn 100
-crn vrn 0 10n
-
-xbias vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
-
-* OTAS AS THE LOAD, EACH IN UNITY FEEDBACK
-vsense ibias1 ibias1_ota 0
-xota1 o1n o1p o1p o1n vcm cms1 cms1 ibias1_ota vdd 0 doorza_ota
-xota2 o2n o2p o2p o2n vcm cms2 cms2 ibias2 vdd 0 doorza_ota
+.param ramp=10u dip_at=20u dip_length=1u dip_level={vdd}
+.include benches/startup_body.sp
 
 .control
 set num_threads=1

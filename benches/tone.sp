@@ -29,8 +29,8 @@ xmod vip vin clk vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9
-.save v(clk) v(dout) v(vip) v(vin) v(xmod.xint1.xcore.headp) v(xmod.xint1.xcore.headn)
-+ v(xmod.xint1.sump) v(xmod.xint1.sumn)
+.save v(clk) v(dout) v(vip) v(vin) v(xmod.xint1.headp) v(xmod.xint1.headn)
++ v(xmod.sum1p) v(xmod.sum1n)
 
 .control
 set num_threads=1
@@ -40,6 +40,6 @@ option numdgt=9
 let tstop = 2112.5 * 488.28125e-9
 tran 0.2n $&tstop 0 5n
 wrdata tone.dat v(clk) v(dout) v(vip) v(vin)
-wrdata dac.dat v(clk) v(xmod.xint1.xcore.headp) v(xmod.xint1.xcore.headn) v(xmod.xint1.sump) v(xmod.xint1.sumn)
+wrdata dac.dat v(clk) v(xmod.xint1.headp) v(xmod.xint1.headn) v(xmod.sum1p) v(xmod.sum1n)
 .endc
 .end

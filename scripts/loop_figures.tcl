@@ -24,15 +24,16 @@ proc dac_half {} {
 }
 
 # ONE COPY
-# Columns after time: clk dout headp headn sump sumn x1p x1n x2p x2n i(vdd).
+# Columns after time: clk dout headp headn sump sumn x1p x1n x2p x2n i(vdd)
+# and the vrefp pin current.
 proc copy_figures {path input} {
     global settle counted full_scale common
     set table [wave::read $path]
     set names [dict keys $table]
-    if {[llength $names] != 12} {
-        error "$path has [llength $names] columns, expected 12"
+    if {[llength $names] != 13} {
+        error "$path has [llength $names] columns, expected 13"
     }
-    lassign [lrange $names 1 end] clk dout headp headn sump sumn x1p x1n x2p x2n supply
+    lassign [lrange $names 1 end] clk dout headp headn sump sumn x1p x1n x2p x2n supply reference
     set times [dict get $table time]
     foreach name [lrange $names 1 end] {
         set wave($name) [dict get $table $name]
@@ -55,6 +56,7 @@ proc copy_figures {path input} {
     set ones 0
     set delays {}
     set heads {}
+    set references {}
     for {set k $settle} {$k < $settle + $counted} {incr k} {
         set edge [lindex $rises $k]
         set next [lindex $rises [expr {$k + 1}]]
@@ -80,6 +82,13 @@ proc copy_figures {path input} {
         set after [expr {[lindex $closes 0] + 10e-9}]
         set head [expr {[wave::at $times $wave($headp) $after] - [wave::at $times $wave($headn) $after]}]
         lappend heads [expr {abs($head)}]
+
+        # reference pin current with the window closed and the heads joined
+        set quiet [expr {$edge + 0.625 * $period}]
+        if {$quiet >= $next - 2e-9} {
+            error "$path cycle $k is too short for the reference current"
+        }
+        lappend references [wave::mean $times $wave($reference) $quiet [expr {$next - 2e-9}]]
     }
 
     set start [lindex $rises $settle]
@@ -103,7 +112,8 @@ proc copy_figures {path input} {
         eld [tcl::mathfunc::max {*}$delays] \
         eld_mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$delays]] / [llength $delays]}] \
         head [tcl::mathfunc::max {*}$heads] \
-        idd [expr {-[wave::mean $times $wave($supply) $start $stop]}] \
+        vdd [expr {-[wave::mean $times $wave($supply) $start $stop]}] \
+        reference [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$references]] / [llength $references]}] \
         swing1 $swing1 \
         swing2 $swing2]
 }
@@ -113,13 +123,14 @@ set directory [expr {$argc > 0 ? [lindex $argv 0] : ([info exists env(SIGNOFF_DI
 if {$directory eq ""} {
     fail "no directory given and SIGNOFF_DIR is not set"
 }
-set worst [dict create error 0.0 eld 0.0 head 0.0 idd 0.0 swing1 0.0 swing2 0.0]
+set worst [dict create error 0.0 eld 0.0 head 0.0 idd 0.0 vdd 0.0 reference 0.0 swing1 0.0 swing2 0.0]
 set eld_sum 0.0
 foreach {name input} $copies {
     if {[catch {copy_figures [file join $directory loop_$name.dat] $input} figures]} {
         fail $figures
     }
     puts [format "density_%s = %.4f" $name [dict get $figures density]]
+    dict set figures idd [expr {[dict get $figures vdd] + [dict get $figures reference]}]
     dict for {key value} $worst {
         dict set worst $key [expr {max($value, [dict get $figures $key])}]
     }
@@ -130,6 +141,8 @@ puts [format "error_pct = %.3f" [dict get $worst error]]
 puts [format "eld_ns = %.3f" [expr {1e9 * [dict get $worst eld]}]]
 puts [format "eld_mean_ns = %.3f" [expr {1e9 * $eld_sum / 2.0}]]
 puts [format "idd_ua = %.2f" [expr {1e6 * [dict get $worst idd]}]]
+puts [format "vdd_ua = %.2f" [expr {1e6 * [dict get $worst vdd]}]]
+puts [format "vrefp_other_ua = %.3f" [expr {1e6 * [dict get $worst reference]}]]
 puts [format "head_mv = %.3f" [expr {1e3 * [dict get $worst head]}]]
 puts [format "v1_peak_v = %.3f" [dict get $worst swing1]]
 puts [format "v2_peak_v = %.3f" [dict get $worst swing2]]

@@ -1,8 +1,8 @@
 * Doorza second-order continuous-time modulator
 .subckt doorza_modulator vinp vinn clk vrefp vrefn dout vdd vss
 
-xint1 vinp vinn x1p x1n vrefp vrefn up upb dn dnb join joinb vcm ibias1 vdd vss
-+ doorza_int1
+xint1 vinp vinn x1p x1n sum1p sum1n vrefp vrefn up upb dn dnb join joinb vcm
++ ibias1 vdd vss doorza_int1
 xint2 x1p x1n x2p x2n vrefp vrefn up upb dn dnb join joinb vcm ibias2 vdd vss
 + doorza_int2
 xcmp x2p x2n ck q qb vdd vss doorza_comparator
