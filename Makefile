@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/doorza.toml
 
-.PHONY: all loop netlists generated schematics test unit signoff tone plot pending clean
+.PHONY: all loop netlists generated schematics layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot crossings pending clean
 
 all: loop
 
@@ -47,13 +47,37 @@ build/xschem/%.spice: cells/%.sch
 	    -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
+# DRAWN FIRST INTEGRATOR
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/gds/doorza_int1.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/doorza_int1.tcl
+	@mkdir -p build/gds
+	DOORZA_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/doorza_int1.tcl > build/gds/doorza_int1.log 2>&1 \
+	    || { tail -20 build/gds/doorza_int1.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# The flat netlist that the probe-name test reads
+extract: build/extracted/doorza_int1.spice
+
+build/extracted/doorza_int1.spice: $(LAYOUT_GDS) spice/doorza_int1.sp netlists
+	signoff extract signoff/doorza_int1.toml doorza_int1
+
 # TESTS AND SIGN-OFF
 test: unit signoff
 
-unit: netlists
+unit: netlists extract
 	tclsh tests/all.tcl
 
-signoff: netlists generated
+# Two targets, so that make -k runs both configurations whatever the first gives
+signoff: signoff-drawn signoff-loop
+
+signoff-drawn: netlists layout
+	signoff run signoff/doorza_int1.toml
+
+signoff-loop: netlists generated layout
 	signoff run $(CONFIG)
 
 pending:
@@ -65,6 +89,12 @@ tone: netlists
 
 plot: netlists
 	tclsh scripts/plot_dac.tcl
+
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/doorza_int1_layout.png
+
+crossings: netlists
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build
