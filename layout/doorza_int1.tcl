@@ -1,0 +1,927 @@
+drc off
+snap internal
+
+# DOORZA_GDS overrides the output path
+if {[info exists env(DOORZA_GDS)]} {
+    set gds_out $env(DOORZA_GDS)
+} else {
+    set gds_out build/gds/doorza_int1.gds
+}
+
+# HELPERS
+# Coordinates are microns in the frame of the cell being edited.
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Magic draws a contact as the metal overlap and cuts it with a border, so
+# the enclosing metals are painted a little larger to meet the enclosure
+# rules in every direction.
+proc contact {type x1 y1 x2 y2} {
+    switch $type {
+        mcon { set lower locali; set upper metal1; set grow 0.08 }
+        via1 { set lower metal1; set upper metal2; set grow 0.04 }
+        via2 { set lower metal2; set upper metal3; set grow 0.04 }
+        via3 { set lower metal3; set upper metal4; set grow 0.04 }
+        via4 { set lower metal4; set upper metal5; set grow 0.1 }
+    }
+    rect $lower [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $upper [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# square contact of side size centred on x y
+proc dot {type x y size} {
+    set h [expr {$size / 2.0}]
+    contact $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+proc place {cell orient x y} {
+    box 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+
+proc device {cell generator parameters} {
+    load $cell
+    box 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
+}
+
+# RESISTOR ARRAY
+# Drawn with its strips vertical and the terminal end on top; the top cell
+# turns it with orientation 90v, so child (x, y) lands on parent (X + y, Y + x).
+# Strip order 0..13: dummy, A B C D A B B A D C B A, dummy, where A is R1p,
+# B is R1n, C is Rd1p and D is Rd1n. Every group has its centroid on strip 6.5.
+
+proc strip_x {k} { expr {-12.285 + 1.89 * $k} }
+
+# m1 stub from a strip end to a routing track, with a via on the track
+proc strip_stub {k end track} {
+    set x [strip_x $k]
+    if {$end eq "top"} {
+        rect metal1 [expr {$x - 0.25}] 136.0 [expr {$x + 0.25}] [expr {$track + 0.25}]
+    } else {
+        rect metal1 [expr {$x - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] -136.0
+    }
+    dot via1 $x $track 0.26
+}
+
+proc strip_track {y k1 k2 {xend ""}} {
+    set x1 [expr {[strip_x $k1] - 0.25}]
+    set x2 [expr {[strip_x $k2] + 0.25}]
+    if {$xend ne ""} { set x2 $xend }
+    rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+proc int1_resistors {} {
+    # 62.5 kOhm unit, 4 units for R1 and 2 for Rd1 keep R1/Rd1 = 2 a ratio of like strips
+    device int1_resistors sky130_fd_pr__res_high_po_1p41 {l 270.17 nx 14 guard 1}
+
+    # dummy strips, both ends on the guard ring (vss)
+    foreach k {0 13} {
+        set x [strip_x $k]
+        rect locali [expr {$x - 0.6}] 137.0 [expr {$x + 0.6}] 137.7
+        rect locali [expr {$x - 0.6}] -137.7 [expr {$x + 0.6}] -137.0
+    }
+
+    # terminal end
+    strip_track 139.0 5 8
+    strip_track 139.0 9 11 15.0
+    strip_track 140.2 10 12 17.5
+    foreach k {5 8 9 11} { strip_stub $k top 139.0 }
+    foreach k {10 12} { strip_stub $k top 140.2 }
+    rect metal1 [strip_x 6] 135.3 [strip_x 7] 136.9
+    foreach k {1 2 3 4} {
+        set x [strip_x $k]
+        rect metal1 [expr {$x - 0.25}] 136.0 [expr {$x + 0.25}] 141.5
+    }
+
+    # link end
+    foreach {k1 k2 y} {1 5 -139.0 7 11 -139.0 2 6 -140.2 8 12 -140.2 3 10 -141.4 4 9 -142.6} {
+        strip_track $y $k1 $k2
+        strip_stub $k1 bottom $y
+        strip_stub $k2 bottom $y
+    }
+
+    # guard ring to a vss strip along the long side
+    rect locali -14.9 -120.0 -13.47 120.0
+    contact mcon -14.6 -119.7 -14.0 119.7
+    rect metal1 -14.9 -120.0 -13.7 120.0
+}
+
+# INTEGRATING CAPACITORS
+# Two columns of four units, A = C1p (top sump, bottom outp) and
+# B = C1n (top sumn, bottom outn): column 0 reads A B B A downwards and
+# column 1 B A A B, the common-centroid quad turned on its side.
+# Bottom plates are joined on metal3 in the channels, top plates on metal5.
+
+set cap_x {178.62 213.86}
+set cap_y {153.73 121.95 90.17 58.39}
+
+proc int1_capacitors {} {
+    global cap_x cap_y
+    # 1.63 pF unit, four a side give C1 = 6.51 pF
+    device c1_unit sky130_fd_pr__cap_mim_m3_1 {w 28.38 l 28.38}
+    load int1_capacitors
+    foreach x $cap_x {
+        foreach y $cap_y { place c1_unit 0 $x $y }
+    }
+
+    # bottom plates of the middle rows share metal3
+    rect metal3 163.5 104.4 193.74 107.7
+    rect metal3 198.74 104.4 228.98 107.7
+
+    # Bottom plates are reached only on their right-hand side, where the plate
+    # runs 1.66 um past the MIM (capm.11 wants 1.34 um to other metal3).
+    # outp: column 0 rows 0 and 3 in the centre channel, column 1 rows 1 and 2
+    # from the right channel by metal2
+    rect metal3 196.0 45.0 197.4 170.5
+    rect metal3 193.6 140.5 196.1 167.0
+    rect metal3 193.6 45.0 196.1 71.6
+    rect metal3 228.9 80.0 230.6 130.0
+    dot via2 229.8 100.0 0.4
+    rect metal2 196.3 99.6 230.2 100.4
+    dot via2 196.7 100.0 0.4
+    # outn: column 1 rows 0 and 3 in the right channel, column 0 rows 1 and 2
+    # from the centre channel by metal2
+    rect metal3 231.9 44.0 233.3 168.5
+    rect metal3 228.9 140.5 232.0 167.0
+    rect metal3 228.9 45.0 232.0 71.6
+    rect metal3 193.6 80.0 195.2 130.0
+    dot via2 194.4 115.0 0.4
+    rect metal2 194.0 114.6 233.0 115.4
+    dot via2 232.6 115.0 0.4
+
+    # Top plates: via4 never lands on the MIM contact, so each plate gets a
+    # metal4 tab into the gap below it and the via sits there.
+    foreach {x row} {168.2 0 168.2 3 188.2 1 188.2 2 203.2 0 203.2 3 223.2 1 223.2 2} {
+        set cy [lindex $cap_y $row]
+        set edge [expr {$cy - 13.995}]
+        set vy [expr {$row == 3 ? 43.2 : $edge - 1.9}]
+        rect metal4 [expr {$x - 0.9}] [expr {$vy - 0.9}] [expr {$x + 0.9}] [expr {$edge + 0.165}]
+        dot via4 $x $vy 1.6
+    }
+    # sump straps on columns 0 and 1, joined by a metal5 bar
+    rect metal5 167.0 34.0 169.4 155.0
+    rect metal5 222.0 34.0 224.4 123.2
+    rect metal5 167.0 34.0 224.4 38.0
+    # sumn straps, joined by a metal4 bar under the sump straps
+    rect metal5 187.0 40.5 189.4 123.2
+    rect metal5 202.0 40.5 204.4 155.0
+    rect metal4 187.0 40.5 204.4 42.5
+    foreach x {188.2 203.2} { dot via4 $x 41.5 1.6 }
+
+    # drops to the metal2 summing tracks
+    dot via4 175.0 35.0 1.6
+    dot via3 175.0 35.0 0.8
+    rect metal3 174.5 32.8 175.5 35.5
+    contact via2 174.6 32.9 175.4 33.7
+    rect metal4 195.5 30.7 197.1 42.5
+    contact via3 195.7 30.9 196.9 31.7
+    contact via2 195.7 30.9 196.9 31.7
+}
+
+# DAC SWITCHES
+# Head switches and joining gate mirrored about x = 263.5: headp side on the
+# left (MPP, MNP), headn side on the right (MNN, MPN), MNJ and MPJ on the axis.
+# Gates and references leave upwards, heads downwards to buses at y = 47.
+
+proc pmos_head_wires {cx cy side gate_x source_x} {
+    # gate fingers joined over the top contacts, gate up on metal2
+    rect metal1 [expr {$cx - 0.475}] [expr {$cy + 7.705}] [expr {$cx + 0.475}] [expr {$cy + 7.935}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy + 7.705}] [expr {$cx + 0.15}] [expr {$cy + 9.9}]
+    dot via1 $cx [expr {$cy + 9.6}] 0.26
+    rect metal2 [expr {$gate_x - 0.2}] [expr {$cy + 9.4}] [expr {$gate_x + 0.2}] 172.0
+    # sources to the reference line
+    foreach dx {-0.64 0.64} {
+        contact via1 [expr {$cx + $dx - 0.13}] [expr {$cy + 4.5}] [expr {$cx + $dx + 0.13}] [expr {$cy + 4.9}]
+    }
+    set left [expr {min($cx - 0.77, $source_x - 0.2)}]
+    set right [expr {max($cx + 0.77, $source_x + 0.2)}]
+    rect metal2 $left [expr {$cy + 4.5}] $right [expr {$cy + 4.9}]
+    rect metal2 [expr {$source_x - 0.2}] [expr {$cy + 4.5}] [expr {$source_x + 0.2}] 103.0
+    # drain down to the head bus
+    contact via1 [expr {$cx - 0.13}] [expr {$cy - 4.9}] [expr {$cx + 0.13}] [expr {$cy - 4.5}]
+    rect metal2 [expr {$cx - 0.2}] 47.0 [expr {$cx + 0.2}] [expr {$cy - 4.5}]
+    # n-tap ring to the vdd bar
+    rect locali [expr {$cx + 0.6}] [expr {$cy + 8.245}] [expr {$cx + 1.2}] 90.9
+    contact mcon [expr {$cx + 0.815}] 90.2 [expr {$cx + 0.985}] 90.37
+}
+
+proc nmos_head_wires {cx cy side gate_x source_x} {
+    # alternate gate contacts joined by a metal1 loop on one side
+    set s $side
+    set xo [expr {$cx + $s * 1.05}]
+    set xi [expr {$cx + $s * 0.79}]
+    rect metal1 [expr {min($cx + 0.095, $xo)}] [expr {$cy + 4.16}] [expr {max($cx + 0.385, $xo)}] [expr {$cy + 4.39}]
+    rect metal1 [expr {min($cx - 0.385, $xo)}] [expr {$cy - 4.39}] [expr {max($cx - 0.095, $xo)}] [expr {$cy - 4.16}]
+    rect metal1 [expr {min($xi, $xo)}] [expr {$cy - 4.39}] [expr {max($xi, $xo)}] [expr {$cy + 6.4}]
+    contact via1 [expr {min($xi, $xo)}] [expr {$cy + 5.8}] [expr {max($xi, $xo)}] [expr {$cy + 6.2}]
+    rect metal2 [expr {$gate_x - 0.2}] [expr {$cy + 5.7}] [expr {$gate_x + 0.2}] 172.0
+    # sources
+    foreach dx {-0.48 0.48} {
+        contact via1 [expr {$cx + $dx - 0.13}] [expr {$cy + 2.5}] [expr {$cx + $dx + 0.13}] [expr {$cy + 2.9}]
+    }
+    set left [expr {min($cx - 0.61, $source_x - 0.2)}]
+    set right [expr {max($cx + 0.61, $source_x + 0.2)}]
+    rect metal2 $left [expr {$cy + 2.5}] $right [expr {$cy + 2.9}]
+    rect metal2 [expr {$source_x - 0.2}] [expr {$cy + 2.5}] [expr {$source_x + 0.2}] 103.0
+    # drain
+    contact via1 [expr {$cx - 0.13}] [expr {$cy - 3.5}] [expr {$cx + 0.13}] [expr {$cy - 3.1}]
+    rect metal2 [expr {$cx - 0.2}] 47.0 [expr {$cx + 0.2}] [expr {$cy - 3.1}]
+    # p-tap ring to the vss rail
+    rect locali [expr {$cx - 0.5}] [expr {$cy - 6.3}] [expr {$cx + 0.5}] [expr {$cy - 4.7}]
+    contact mcon [expr {$cx - 0.085}] [expr {$cy - 6.1}] [expr {$cx + 0.085}] [expr {$cy - 5.93}]
+    rect metal1 [expr {$cx - 0.3}] 42.5 [expr {$cx + 0.3}] [expr {$cy - 5.8}]
+}
+
+proc int1_dac {} {
+    # vrefp switches: lvt, 30/0.35, keep Ron under 250 Ohm with 0.3 V overdrive at ss_cold
+    device dac_pmos_head sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.35 nf 2 botc 0}
+    # vrefn switches: 16/0.15 for the same Ron
+    device dac_nmos_head sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2}
+    # joining gate: lvt pair conducts at 0.9 V on a 1.62 V supply
+    device dac_nmos_join sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.15 nf 1 botc 0}
+    device dac_pmos_join sky130_fd_pr__pfet_01v8_lvt {w 3 l 0.35 nf 1 botc 0}
+
+    load int1_dac
+    # Without bottom gate contacts the generator centres the device 0.155 to
+    # 0.18 um lower, so these cells are lifted back onto the wiring grid.
+    place dac_pmos_head 0 245.0 78.18
+    place dac_nmos_head 0 254.0 56.0
+    place dac_nmos_join 0 263.5 56.155
+    place dac_pmos_join 0 263.5 78.18
+    place dac_nmos_head 0 273.0 56.0
+    place dac_pmos_head 0 282.0 78.18
+
+    pmos_head_wires 245.0 78.0 -1 245.0 242.9
+    nmos_head_wires 254.0 56.0 1 254.93 252.0
+    nmos_head_wires 273.0 56.0 -1 272.07 275.0
+    pmos_head_wires 282.0 78.0 1 282.0 284.1
+
+    # joining nfet: gate up on metal3 over the pfet
+    rect metal1 263.355 57.66 263.645 59.5
+    contact via1 263.37 59.0 263.63 59.4
+    contact via2 263.3 59.0 263.7 59.4
+    rect metal3 263.3 59.0 263.7 172.0
+    contact via1 263.15 55.0 263.41 55.4
+    rect metal2 262.1 55.0 263.41 55.4
+    contact via1 263.59 56.6 263.85 57.0
+    rect metal2 263.59 56.6 264.9 57.0
+    rect locali 263.0 51.2 264.0 54.0
+    contact mcon 263.415 51.4 263.585 51.57
+    rect metal1 263.2 42.5 263.8 51.7
+
+    # joining pfet: gate up on metal2
+    rect metal1 263.345 79.705 263.655 81.5
+    contact via1 263.37 80.9 263.63 81.3
+    rect metal2 263.3 80.9 263.7 172.0
+    contact via1 263.05 77.0 263.31 77.4
+    rect metal2 262.1 77.0 263.31 77.4
+    contact via1 263.69 78.6 263.95 79.0
+    rect metal2 263.69 78.6 264.9 79.0
+    rect locali 264.1 80.3 264.5 90.9
+    contact mcon 264.215 90.2 264.385 90.37
+
+    # heads
+    rect metal2 262.1 47.0 262.5 77.4
+    rect metal2 264.5 47.0 264.9 79.0
+    rect metal2 244.8 47.0 262.5 47.6
+    rect metal2 264.5 47.0 289.0 47.6
+
+    # references joined on metal1
+    foreach x {242.9 284.1} { dot via1 $x 100.3 0.26 }
+    rect metal1 242.7 100.0 284.3 100.6
+    foreach x {252.0 275.0} { dot via1 $x 102.3 0.26 }
+    rect metal1 251.8 102.0 275.2 102.6
+    rect metal2 242.7 100.0 243.1 172.0
+    rect metal2 251.8 102.0 252.2 172.0
+
+    # supplies
+    rect metal1 240.0 90.0 290.5 91.0
+    rect metal1 289.5 90.0 290.5 160.0
+}
+
+# OTA
+# Fully differential two-stage Miller OTA in a 150 x 120 um frame with the
+# vss rail along the bottom and the vdd rail along the top. Pins are metal2
+# stubs on those edges. Every transistor keeps the tap ring of its generator.
+# Coordinates of a transistor are those of its diffusion centre: the
+# generator shifts a cell that lacks one row of gate contacts by 0.155 um
+# (nfet) or 0.18 um (pfet), and ota_mos takes that back.
+
+set ota_devices {}
+
+proc ota_mos {name generator w l nf x y {gates both}} {
+    global ota_devices
+    set parameters [list w $w l $l nf $nf]
+    set origin $y
+    if {$gates eq "top"} {
+        lappend parameters botc 0
+        set origin [expr {$y + 0.155}]
+    } elseif {$gates eq "bottom"} {
+        lappend parameters topc 0
+        set origin [expr {$y - 0.18}]
+    }
+    device ota_$name $generator $parameters
+    set type [expr {[string match *pfet* $generator] ? "p" : "n"}]
+    dict set ota_devices $name [dict create w $w l $l nf $nf x $x y $y \
+        origin $origin type $type]
+}
+
+proc ota_get {name key} {
+    global ota_devices
+    dict get $ota_devices $name $key
+}
+
+proc ota_pitch {name} { expr {[ota_get $name l] + 0.29} }
+
+# source or drain stripe k, counted from the left
+proc ota_sd {name k} {
+    expr {[ota_get $name x] + ($k - [ota_get $name nf] / 2.0) * [ota_pitch $name]}
+}
+
+proc ota_finger {name i} {
+    expr {[ota_get $name x] + ($i + 0.5 - [ota_get $name nf] / 2.0) * [ota_pitch $name]}
+}
+
+proc ota_edge {name side} {
+    set half [expr {[ota_get $name w] / 2.0}]
+    if {$side eq "top"} {
+        expr {[ota_get $name y] + $half}
+    } else {
+        expr {[ota_get $name y] - $half}
+    }
+}
+
+# gate contact bar on one side, as {y1 y2}
+proc ota_bar {name side} {
+    if {[ota_get $name type] eq "p"} {
+        set near 0.205; set far 0.435
+    } else {
+        set near 0.16; set far 0.39
+    }
+    set edge [ota_edge $name $side]
+    if {$side eq "top"} {
+        list [expr {$edge + $near}] [expr {$edge + $far}]
+    } else {
+        list [expr {$edge - $far}] [expr {$edge - $near}]
+    }
+}
+
+proc ota_bar_y {name side} {
+    lassign [ota_bar $name $side] y1 y2
+    expr {($y1 + $y2) / 2.0}
+}
+
+# centre of the left or right side of the tap ring
+proc ota_ring_x {name side} {
+    set half [expr {[ota_get $name nf] * [ota_pitch $name] / 2.0 + 0.57}]
+    if {$side eq "left"} {
+        expr {[ota_get $name x] - $half}
+    } else {
+        expr {[ota_get $name x] + $half}
+    }
+}
+
+proc ota_h {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc ota_v {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc ota_via {x y} { dot via1 $x $y 0.26 }
+
+# metal1 across the gate contacts of every finger on one side
+proc ota_gate_join {name side} {
+    lassign [ota_bar $name $side] y1 y2
+    set reach [expr {[ota_get $name l] / 2.0 - 0.02}]
+    set last [expr {[ota_get $name nf] - 1}]
+    rect metal1 [expr {[ota_finger $name 0] - $reach}] $y1 \
+        [expr {[ota_finger $name $last] + $reach}] $y2
+}
+
+# gate contact bar on one side tied to stripe k (diode or dummy)
+proc ota_tie {name side k} {
+    lassign [ota_bar $name $side] y1 y2
+    set x [ota_sd $name $k]
+    set edge [ota_edge $name $side]
+    set finger [ota_finger $name [expr {$k == 0 ? 0 : $k - 1}]]
+    rect metal1 [expr {min($x - 0.115, $finger)}] $y1 [expr {max($x + 0.115, $finger)}] $y2
+    if {$side eq "top"} {
+        rect metal1 [expr {$x - 0.115}] [expr {$edge - 0.3}] [expr {$x + 0.115}] $y2
+    } else {
+        rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] [expr {$edge + 0.3}]
+    }
+}
+
+# stripe k carried on in metal1 from the diffusion edge to y
+proc ota_extend {name k side y} {
+    ota_v metal1 [ota_sd $name $k] [ota_edge $name $side] $y 0.23
+}
+
+# tap ring joined to the outer stripe of one side at height y
+proc ota_tap {name side y} {
+    set ring [ota_ring_x $name $side]
+    set stripe [ota_sd $name [expr {$side eq "left" ? 0 : [ota_get $name nf]}]]
+    dot mcon $ring $y 0.17
+    rect metal1 [expr {min($ring, $stripe) - 0.165}] [expr {$y - 0.165}] \
+        [expr {max($ring, $stripe) + 0.165}] [expr {$y + 0.165}]
+}
+
+# local interconnect from a tap ring down to the vss rail
+proc ota_drop {x top} {
+    rect locali [expr {$x - 0.15}] 2.6 [expr {$x + 0.15}] $top
+    dot mcon $x 3.35 0.17
+    rect metal1 [expr {$x - 0.165}] 2.5 [expr {$x + 0.165}] 3.515
+}
+
+# substrate ring drawn by hand, outer edges given
+proc ota_guard {x1 y1 x2 y2} {
+    set inner_x1 [expr {$x1 + 0.6}]
+    set inner_y1 [expr {$y1 + 0.6}]
+    set inner_x2 [expr {$x2 - 0.6}]
+    set inner_y2 [expr {$y2 - 0.6}]
+    foreach {a b c d} [list $x1 $y1 $x2 $inner_y1  $x1 $inner_y2 $x2 $y2 \
+                           $x1 $y1 $inner_x1 $y2  $inner_x2 $y1 $x2 $y2] {
+        rect psubdiff $a $b $c $d
+        rect locali $a $b $c $d
+    }
+    set cx1 [expr {$x1 + 0.215}]
+    set cy1 [expr {$y1 + 0.215}]
+    set cx2 [expr {$x2 - 0.215}]
+    set cy2 [expr {$y2 - 0.215}]
+    rect psubdiffcont [expr {$x1 + 1.0}] $cy1 [expr {$x2 - 1.0}] [expr {$cy1 + 0.17}]
+    rect psubdiffcont [expr {$x1 + 1.0}] [expr {$cy2 - 0.17}] [expr {$x2 - 1.0}] $cy2
+    rect psubdiffcont $cx1 [expr {$y1 + 1.0}] [expr {$cx1 + 0.17}] [expr {$y2 - 1.0}]
+    rect psubdiffcont [expr {$cx2 - 0.17}] [expr {$y1 + 1.0}] $cx2 [expr {$y2 - 1.0}]
+}
+
+# CMFB sense string: 16 strips of 0.35 um poly turned horizontal, strip k
+# at y = 49.475 - 0.83 k, heads at x 4.01..6.115 and 143.885..145.99.
+# Strips 0 3 4 7 8 11 12 15 are RS1 (outp side), 1 2 5 6 9 10 13 14 are RS2.
+# Each string starts and ends on the left, where cms, outp and outn leave.
+
+proc sense_y {k} { expr {49.475 - 0.83 * $k} }
+
+proc sense_link1 {x k} {
+    rect metal1 [expr {$x - 1.05}] [expr {[sense_y [expr {$k + 1}]] - 0.125}] \
+        [expr {$x + 1.05}] [expr {[sense_y $k] + 0.125}]
+}
+
+proc sense_link2 {x k} {
+    ota_via $x [sense_y $k]
+    ota_via $x [sense_y [expr {$k + 3}]]
+    ota_v metal2 $x [sense_y $k] [sense_y [expr {$k + 3}]] 0.34
+}
+
+# Miller and sense capacitors: the top plate leaves on a metal4 tab to a
+# metal3 island, which must stay 1.34 um clear of the MIM (capm.11).
+proc cap_island {x y} {
+    rect metal3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    dot via3 $x $y 0.4
+    dot via2 $x $y 0.4
+}
+
+proc draw_int1_ota {} {
+    # INPUT PAIR
+    # 2 x 18/5 a side as two fingers of 9, 180 um2 a side for offset and flicker
+    foreach {name x y} {m1a 68.4 25.0 m2a 81.6 25.0 m2b 68.4 11.5 m1b 81.6 11.5} {
+        ota_mos $name sky130_fd_pr__nfet_01v8_lvt 9 5 2 $x $y
+    }
+    # one 9/5 finger at each row end, all terminals on vss
+    foreach {name x y} {dn1 58.5 11.5 dn2 91.5 11.5 dn3 58.5 25.0 dn4 91.5 25.0} {
+        ota_mos $name sky130_fd_pr__nfet_01v8_lvt 9 5 1 $x $y top
+    }
+
+    # BIAS AND TAIL
+    ota_mos mb sky130_fd_pr__nfet_01v8 5 2 1 14.3 10.0 top     ;# 5/2 reference diode
+    ota_mos mbp sky130_fd_pr__nfet_01v8 2 4 1 26.71 10.0 top   ;# 2/4, 0.2 x the reference into the pfet diode
+    ota_mos mt sky130_fd_pr__nfet_01v8 8 2 1 47.0 11.0 top     ;# 8/2 tail, 1.6 x the reference
+
+    # COMMON-MODE FEEDBACK
+    ota_mos me3 sky130_fd_pr__nfet_01v8 2 2.5 1 104.0 10.0 top     ;# 2/2.5 CMFB tail, 0.32 x the reference
+    ota_mos me1 sky130_fd_pr__nfet_01v8_lvt 1.5 4 1 110.5 10.0     ;# 1.5/4 sense pair, long for matching
+    ota_mos me2 sky130_fd_pr__nfet_01v8_lvt 1.5 4 1 117.0 10.0
+    ota_mos mm1 sky130_fd_pr__pfet_01v8_lvt 3 8 1 110.0 92.0 bottom  ;# 3/8 diodes, the CMFB loads mirror them 1:1
+    ota_mos mm2 sky130_fd_pr__pfet_01v8_lvt 3 8 1 121.0 92.0 bottom
+    ota_mos mpb sky130_fd_pr__pfet_01v8_lvt 9.6 8 1 33.0 90.2 bottom ;# 9.6/8 diode, the loads mirror it 30:9.6
+
+    # SECOND STAGE
+    ota_mos m7 sky130_fd_pr__nfet_01v8 5 2 2 8.0 10.0 top       ;# 10/2 sinks, 2 x the reference
+    ota_mos m8 sky130_fd_pr__nfet_01v8 5 2 2 142.0 10.0 top
+    ota_mos m5 sky130_fd_pr__pfet_01v8_lvt 6 1.5 4 18.0 90.0 bottom   ;# 24/1.5 drivers, short for second-stage gm
+    ota_mos m6 sky130_fd_pr__pfet_01v8_lvt 6 1.5 4 132.0 90.0 bottom
+
+    # FIRST-STAGE LOADS
+    # 30/8 loads as 15/8 halves, long for low gm and flicker; CMFB loads 3/8 as
+    # 1.5/8 halves; row reads A B A B B A B A with a dummy at each end
+    foreach {name x w} {ld1 27.93 15 m3ca 38.39 1.5 m4ca 48.85 1.5 m3a 59.31 15 \
+                        m4a 69.77 15 m4b 80.23 15 m3b 90.69 15 m4cb 101.15 1.5 \
+                        m3cb 111.61 1.5 ld2 122.07 15} {
+        ota_mos $name sky130_fd_pr__pfet_01v8_lvt $w 8 1 $x [expr {100.0 + $w / 2.0}] bottom
+    }
+
+    # PASSIVES
+    # CMFB sense, 8 x 137.875 um a side = 0.35 x 1103
+    device ota_sense sky130_fd_pr__res_high_po_0p35 {l 137.875 nx 16 guard 1}
+    # zero nulling, 2 x 26 um = 1.41 x 52
+    device ota_zero sky130_fd_pr__res_high_po_1p41 {l 26 nx 2 guard 1}
+    # 25 x 25 Miller capacitors, about 1.3 pF
+    device ota_miller sky130_fd_pr__cap_mim_m3_1 {w 25 l 25}
+    # 7 x 7 sense capacitors, about 0.1 pF
+    device ota_sense_cap sky130_fd_pr__cap_mim_m3_1 {w 7 l 7}
+
+    load int1_ota
+    global ota_devices
+    dict for {name record} $ota_devices {
+        place ota_$name 0 [dict get $record x] [dict get $record origin]
+    }
+    place ota_sense 90 75.0 43.25
+    place ota_zero 0 13.0 67.5
+    place ota_zero 0 137.0 67.5
+    place ota_miller 0 35.0 67.0
+    place ota_miller h 115.0 67.0
+    place ota_sense_cap 0 20.0 43.0
+    place ota_sense_cap h 130.0 43.0
+
+    # RAILS AND PINS
+    rect metal1 0 0 150 3
+    rect metal1 0 117 150 120
+    foreach x {10 20 70 79} { rect metal2 $x 0 [expr {$x + 1}] 3 }
+    foreach x {10 60 89 139} { rect metal2 $x 116.45 [expr {$x + 1}] 120 }
+
+    # n-well over the pfets, strap for the middle row
+    rect nwell 2.8 84.3 147.2 117.6
+    rect metal1 3.0 95.2 147.0 95.8
+    rect metal1 3.2 95.2 3.8 117.5
+    rect metal1 146.2 95.2 146.8 117.5
+
+    # QUAD
+    foreach name {m2b m1b} { ota_gate_join $name top }
+    foreach name {m1a m2a} { ota_gate_join $name bottom }
+    # gates meet two lines in the channel between the rows
+    foreach {name finger side line} {m2b 0 top 18.9 m1b 0 top 17.6 m1a 1 bottom 17.6 m2a 1 bottom 18.9} {
+        set x [ota_finger $name $finger]
+        ota_v metal1 $x [ota_bar_y $name $side] $line
+        ota_via $x $line
+    }
+    ota_h metal2 17.6 53.0 [ota_finger m1b 0]
+    ota_h metal2 18.9 [ota_finger m2b 0] 97.0
+
+    # inputs led round the quad
+    rect metal2 70.35 0 70.65 4.15
+    ota_h metal2 4.0 53.0 70.65
+    ota_via 53.0 4.0
+    ota_v metal1 53.0 4.0 17.6
+    ota_via 53.0 17.6
+    rect metal2 79.35 0 79.65 4.95
+    ota_h metal2 4.8 79.35 97.0
+    ota_via 97.0 4.8
+    ota_v metal1 97.0 4.8 18.9
+    ota_via 97.0 18.9
+
+    # tail
+    foreach {y pair} {14.5 {m2b m1b} 22.0 {m1a m2a}} {
+        foreach name $pair {
+            ota_via [ota_sd $name 0] $y
+            ota_via [ota_sd $name 2] $y
+        }
+        ota_via 75.0 $y
+    }
+    ota_h metal2 14.5 [ota_sd mt 1] [ota_sd m1b 2]
+    ota_h metal2 22.0 [ota_sd m1a 0] [ota_sd m2a 2]
+    ota_v metal1 75.0 14.5 22.0
+
+    # drains out to the firstn and firstp trunks
+    foreach {name y trunk} {m1b 8.5 51.5 m1a 25.0 43.62 m2b 11.5 98.5 m2a 28.0 106.38} {
+        ota_via [ota_sd $name 1] $y
+        ota_h metal2 $y [ota_sd $name 1] $trunk
+    }
+    ota_v metal1 51.5 8.5 25.0
+    ota_via 51.5 8.5
+    ota_via 51.5 25.0
+    ota_v metal1 98.5 11.5 28.0
+    ota_via 98.5 11.5
+    ota_via 98.5 28.0
+
+    # dummies: gate and both stripes on vss
+    foreach name {dn1 dn2 dn3 dn4} {
+        lassign [ota_bar $name top] y1 y2
+        rect metal1 [expr {[ota_sd $name 0] - 0.115}] [expr {[ota_edge $name top] - 0.3}] \
+            [expr {[ota_sd $name 1] + 0.115}] $y2
+    }
+    foreach {upper lower} {dn3 dn1 dn4 dn2} {
+        foreach k {0 1} {
+            ota_extend $lower $k bottom 2.5
+            ota_extend $upper $k bottom [ota_bar_y $lower top]
+        }
+    }
+
+    # tap rings joined in columns down to the guard ring
+    ota_guard 53.6 4.9 96.4 31.5
+    foreach {upper lower} {dn3 dn1 m1a m2b m2a m1b dn4 dn2} {
+        set mid_low [expr {[ota_edge $lower top] + 0.785}]
+        set mid_up [expr {[ota_edge $upper bottom] - ($upper in {dn3 dn4} ? 0.475 : 0.785)}]
+        set bottom [expr {[ota_edge $lower bottom] - ($lower in {dn1 dn2} ? 0.475 : 0.785)}]
+        foreach side {left right} {
+            set x [ota_ring_x $lower $side]
+            rect locali [expr {$x - 0.085}] $mid_low [expr {$x + 0.085}] $mid_up
+            rect locali [expr {$x - 0.085}] 5.2 [expr {$x + 0.085}] $bottom
+        }
+    }
+    foreach x {66.0 84.0} {
+        dot mcon $x 5.2 0.17
+        rect metal1 [expr {$x - 0.165}] 2.5 [expr {$x + 0.165}] 5.365
+    }
+
+    # BIAS
+    # sources to the rail
+    foreach {name k} {m7 0 m7 2 mb 0 mbp 0 mt 0 me3 0 m8 0 m8 2} {
+        ota_extend $name $k bottom 2.5
+    }
+    foreach {name side} {m7 left mb left mbp left mt left me3 left m8 right} {
+        ota_tap $name $side [ota_get $name y]
+    }
+    foreach {name side} {me1 left me2 right} {
+        ota_drop [ota_ring_x $name $side] [expr {[ota_edge $name bottom] - 0.785}]
+    }
+
+    # ibias: reference diode, second-stage sinks, tail and CMFB tail gates
+    ota_gate_join m7 top
+    ota_gate_join m8 top
+    ota_tie mb top 1
+    lassign [ota_bar m7 top] y1 y2
+    rect metal1 [expr {[ota_finger m7 0] - 0.98}] $y1 [expr {[ota_finger mb 0] + 0.98}] $y2
+    foreach {name finger} {mb 0 mbp 0 mt 0 me3 0 m8 0} {
+        ota_v metal1 [ota_finger $name $finger] [ota_bar_y $name top] 34.0
+    }
+    ota_h metal1 34.0 10.5 [ota_finger m8 0]
+    rect metal2 10.35 0 10.65 34.0
+    ota_via 10.5 34.0
+
+    # tail drain
+    ota_via [ota_sd mt 1] 14.5
+
+    # vbp from its nfet up to the pfet diode and the load gates
+    ota_via [ota_sd mbp 1] 10.0
+    ota_v metal2 [ota_sd mbp 1] 10.0 96.8
+    ota_tie mpb bottom 0
+    ota_extend mpb 1 top 95.5
+    ota_tap mpb right 90.2
+    ota_via [ota_sd mpb 0] 90.2
+    ota_h metal2 96.8 [ota_sd mpb 0] [ota_finger m3b 0]
+
+    # CMFB pair: cmtail, vcm, cmg, cmc and cmr
+    ota_via [ota_sd me3 1] 9.5
+    ota_via [ota_sd me1 0] 9.5
+    ota_via [ota_sd me2 1] 9.5
+    ota_h metal2 9.5 [ota_sd me3 1] [ota_sd me2 1]
+    rect metal2 20.35 0 20.65 5.75
+    ota_h metal2 5.6 20.35 [ota_finger me2 0]
+    ota_via [ota_finger me2 0] 5.6
+    ota_v metal1 [ota_finger me2 0] [ota_bar_y me2 bottom] 5.6
+    ota_v metal1 [ota_finger me1 0] [ota_bar_y me1 top] 20.0
+    ota_via [ota_finger me1 0] 20.0
+    ota_v metal2 110.5 20.0 60.0
+    ota_via 110.5 60.0
+    ota_h metal1 60.0 95.92 110.5
+    ota_via 95.92 60.0
+    ota_v metal2 95.92 60.0 96.3
+    ota_via 95.92 96.3
+    ota_v metal1 95.92 96.3 116.6
+    ota_via 95.92 116.6
+    ota_h metal2 116.6 89.5 95.92
+
+    ota_via [ota_sd me1 1] 10.5
+    ota_v metal2 [ota_sd me1 1] 10.5 97.8
+    ota_via [ota_sd me2 0] 10.5
+    ota_v metal2 [ota_sd me2 0] 10.5 92.0
+    foreach {name k side tap} {mm1 1 left left mm2 0 right right} {
+        ota_tie $name bottom $k
+        ota_extend $name [expr {1 - $k}] top 95.5
+        ota_tap $name $tap 92.0
+        ota_via [ota_sd $name $k] 92.0
+    }
+    ota_h metal2 92.0 [ota_sd me1 1] [ota_sd mm1 1]
+    ota_h metal2 92.0 [ota_sd me2 0] [ota_sd mm2 0]
+
+    # LOADS
+    foreach name {ld1 m3ca m4ca m3a m4a m4b m3b m4cb m3cb ld2} {
+        set source [expr {[ota_get $name x] < 75 ? 0 : 1}]
+        ota_extend $name $source top 117.5
+        ota_tap $name [expr {$source == 0 ? "left" : "right"}] [ota_get $name y]
+    }
+    foreach name {ld1 ld2} {
+        lassign [ota_bar $name bottom] y1 y2
+        rect metal1 [expr {[ota_sd $name 0] - 0.115}] $y1 \
+            [expr {[ota_sd $name 1] + 0.115}] [expr {[ota_edge $name bottom] + 0.3}]
+        ota_extend $name [expr {[ota_get $name x] < 75 ? 1 : 0}] top 117.5
+    }
+    foreach {name line} {m3a 96.8 m4a 96.8 m4b 96.8 m3b 96.8 m3ca 97.8 m4ca 97.8 m4cb 97.8 m3cb 97.8} {
+        set x [ota_finger $name 0]
+        ota_v metal1 $x [ota_bar_y $name bottom] $line
+        ota_via $x $line
+    }
+    ota_h metal2 97.8 [ota_finger m3ca 0] [ota_sd me1 1]
+    foreach {name line} {m3ca 107.0 m3a 107.0 m3b 107.0 m3cb 107.0 m4ca 104.0 m4a 104.0 m4b 104.0 m4cb 104.0} {
+        set x [ota_sd $name [expr {[ota_get $name x] < 75 ? 1 : 0}]]
+        if {[ota_get $name w] < 10} {
+            ota_via $x [ota_get $name y]
+            ota_v metal2 $x [ota_get $name y] $line
+        }
+        ota_via $x $line
+    }
+    ota_h metal2 107.0 [ota_sd m3ca 1] [ota_sd m3cb 0]
+    ota_h metal2 104.0 [ota_sd m4ca 1] 106.38
+
+    # firstn and firstp climb in the row gaps
+    foreach {x top} {43.62 107.0 106.38 104.0} {
+        ota_via $x 96.3
+        ota_v metal1 $x 96.3 $top
+        ota_via $x $top
+    }
+    ota_v metal2 43.62 25.0 96.3
+    ota_v metal2 106.38 28.0 96.3
+
+    # SECOND STAGE
+    foreach {name trunk out} {m5 43.62 8.0 m6 106.38 142.0} {
+        foreach k {0 2 4} { ota_extend $name $k top 95.5 }
+        ota_tap $name left 90.0
+        ota_tap $name right 90.0
+        ota_gate_join $name bottom
+        foreach k {1 3} { ota_via [ota_sd $name $k] 90.0 }
+        ota_h metal2 90.0 $out [ota_sd $name [expr {$out < 75 ? 3 : 1}]]
+    }
+    ota_v metal1 [ota_finger m5 1] [ota_bar_y m5 bottom] 84.0
+    ota_v metal1 [ota_finger m6 2] [ota_bar_y m6 bottom] 84.0
+    ota_h metal1 84.0 [ota_finger m5 1] 43.62
+    ota_via 43.62 84.0
+    ota_h metal1 84.0 106.38 [ota_finger m6 2]
+    ota_via 106.38 84.0
+
+    # sinks and outputs up the sides to the top pins
+    foreach {name x pin} {m7 8.0 10.5 m8 142.0 139.5} {
+        ota_via $x 10.0
+        ota_v metal2 $x 10.0 116.6
+        ota_h metal2 116.6 $x $pin
+    }
+
+    # nulling resistors: outer head to the output, inner head to the cap
+    rect metal1 11.4 52.45 14.6 54.555
+    rect metal1 135.4 52.45 138.6 54.555
+    ota_h metal1 81.5 8.0 11.5
+    ota_via 8.0 81.5
+    ota_h metal1 81.5 138.5 142.0
+    ota_via 142.0 81.5
+    foreach {head cap} {13.945 16.5 136.055 133.5} {
+        ota_via $head 81.5
+        ota_h metal2 81.5 $head $cap
+        ota_v metal2 $cap 79.75 81.5
+        dot via2 $cap 79.75 0.4
+    }
+    rect metal3 16.1 79.0 21.7 80.5
+    rect metal3 128.3 79.0 133.9 80.5
+
+    # Miller top plates to firstn and firstp
+    foreach {x trunk} {45.0 43.62 105.0 106.38} {
+        rect metal4 [expr {$x - 0.6}] 51.6 [expr {$x + 0.6}] 54.75
+        cap_island $x 52.2
+        ota_h metal2 52.2 $x $trunk
+    }
+
+    # CM SENSE
+    foreach k {3 7 11} { sense_link1 5.06 $k }
+    foreach k {2 6 10} { sense_link2 5.06 $k }
+    foreach k {1 5 9 13} { sense_link1 144.94 $k }
+    foreach k {0 4 8 12} { sense_link2 144.94 $k }
+    # cms from strips 0 and 1 along strip 0 to both sense caps and the pin
+    rect metal1 4.01 48.52 6.115 49.6
+    ota_h metal1 49.475 6.0 131.0
+    ota_via 54.08 49.475
+    ota_v metal2 54.08 49.475 96.3
+    ota_via 54.08 96.3
+    ota_v metal1 54.08 96.3 116.6
+    ota_via 54.08 116.6
+    ota_h metal2 116.6 54.08 60.5
+    # outp from strip 15, outn from strip 14 across to the right
+    ota_h metal1 37.025 4.01 8.0 0.25
+    ota_via 8.0 37.025
+    ota_h metal1 37.855 4.01 142.0 0.25
+    ota_via 142.0 37.855
+
+    # sense caps: top plates to the outputs, bottom plates to cms
+    foreach {x island out} {20.0 13.1 8.0 130.0 136.9 142.0} {
+        rect metal4 [expr {min($island, $x) - 0.6}] 42.4 [expr {max($island, $x) + 0.6}] 43.6
+        cap_island $island 43.0
+        ota_h metal2 43.0 $island $out
+        rect metal3 [expr {$x - 0.6}] 46.6 [expr {$x + 0.6}] 49.9
+        dot via2 $x 49.475 0.4
+        ota_via $x 49.475
+    }
+
+    # sense string ring to the rail, nulling resistor rings onto it
+    ota_drop 3.48 36.3
+    rect locali 10.7 50.13 10.87 51.94
+    rect locali 139.13 50.13 139.3 51.94
+}
+
+# TOP CELL
+
+int1_resistors
+int1_capacitors
+int1_dac
+draw_int1_ota
+
+load doorza_int1
+set ota_x 8.0
+set ota_y 40.0
+place int1_ota 0 $ota_x $ota_y
+place int1_resistors 90v 145.0 16.0
+place int1_capacitors 0 0 0
+place int1_dac 0 0 0
+
+# summing nodes: sumn on the lower track, sump above it
+rect metal2 78.0 30.8 284.25 31.8
+rect metal2 78.0 30.8 79.0 43.0
+rect metal2 87.0 32.8 285.45 33.8
+rect metal2 87.0 32.8 88.0 43.0
+
+# OTA bias and common mode to the left edge
+rect metal2 18.0 36.5 19.0 43.0
+rect metal2 0 36.5 19.0 37.5
+rect metal2 28.0 34.5 29.0 43.0
+rect metal2 0 34.5 29.0 35.5
+
+# CMFB sense joined to its gate input
+rect metal2 68.0 157.0 69.0 162.5
+rect metal2 97.0 157.0 98.0 162.5
+rect metal2 68.0 161.5 98.0 162.5
+
+# outputs to the capacitors and the left edge
+rect metal2 18.0 157.0 19.0 170.5
+contact via2 18.1 169.6 18.9 170.4
+rect metal3 0 169.5 197.4 170.5
+rect metal2 147.0 157.0 148.0 168.5
+contact via2 147.1 167.6 147.9 168.4
+rect metal3 0 167.5 148.0 168.5
+rect metal2 147.0 167.5 233.3 168.5
+contact via2 232.2 167.6 233.0 168.4
+
+# supplies: OTA rails extended to the left edge and under the capacitors
+rect metal1 0.3 40.0 8.0 43.0
+rect metal1 158.0 40.0 291.0 43.0
+rect metal1 0.3 157.0 8.0 160.0
+rect metal1 158.0 157.0 291.0 160.0
+rect metal1 0.3 1.1 1.3 43.0
+rect metal1 0.3 1.1 26.0 2.1
+
+# resistor terminals: inputs to the right edge, heads up to the DAC buses
+rect metal1 286.0 5.355 292.0 5.855
+rect metal1 286.0 7.245 292.0 7.745
+rect metal1 286.0 9.135 289.1 9.635
+dot via1 288.8 9.385 0.26
+rect metal2 288.6 9.2 289.0 47.6
+rect metal1 286.0 11.025 287.7 11.525
+dot via1 287.4 11.275 0.26
+rect metal2 287.2 11.1 287.6 45.4
+rect metal2 262.1 44.8 287.6 45.4
+rect metal2 262.1 44.8 262.5 47.6
+
+# PORT LABELS
+tag vinp metal1 291.0 5.355 292.0 5.855
+tag vinn metal1 291.0 7.245 292.0 7.745
+tag outp metal3 0 169.5 1.0 170.5
+tag outn metal3 0 167.5 1.0 168.5
+tag sump metal2 120.0 32.8 121.0 33.8
+tag sumn metal2 120.0 30.8 121.0 31.8
+tag headp metal2 287.2 20.0 287.6 21.0
+tag headn metal2 288.6 20.0 289.0 21.0
+tag vrefp metal2 242.7 171.0 243.1 172.0
+tag vrefn metal2 251.8 171.0 252.2 172.0
+tag upb metal2 244.8 171.0 245.2 172.0
+tag dn metal2 254.73 171.0 255.13 172.0
+tag join metal3 263.3 171.0 263.7 172.0
+tag joinb metal2 263.3 169.0 263.7 170.0
+tag up metal2 271.87 171.0 272.27 172.0
+tag dnb metal2 281.8 171.0 282.2 172.0
+tag vcm metal2 0 34.5 1.0 35.5
+tag ibias metal2 0 36.5 1.0 37.5
+tag vdd metal1 0.3 157.0 1.3 160.0
+tag vss metal1 0.3 40.0 1.3 43.0
+
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+quit -noprompt
