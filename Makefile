@@ -3,39 +3,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/doorza.toml
 
-.PHONY: all loop netlists generated schematics layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot crossings pending clean
+.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot crossings pending clean
 
 all: loop
 
 # MAIN JOB
 loop: netlists
 	signoff sim $(CONFIG) loop --corner tt
-
-# SCHEMATICS FROM THEIR GENERATORS
-# The schematics are written into build/schematics; make schematics copies
-# them over the committed ones, and sign-off compares the two.
-GENERATED := $(CELLS:%=build/schematics/%.sch)
-
-build/schematics/doorza_ota.sch: cells/gen/ota_schematic.py cells/gen/ota_sizes.json
-	@mkdir -p build/schematics
-	python3 cells/gen/ota_schematic.py cells/gen/ota_sizes.json $@
-
-build/schematics/doorza_comparator.sch build/schematics/doorza_rz_logic.sch &: cells/gen/logic_schematic.py cells/gen/logic_cells.py
-	@mkdir -p build/schematics
-	python3 cells/gen/logic_schematic.py cells/gen/logic_cells.py build/schematics
-
-build/schematics/doorza_dac.sch: cells/gen/bias_schematic.py
-	@mkdir -p build/schematics
-	python3 cells/gen/bias_schematic.py dac $@
-
-build/schematics/doorza_bias.sch: cells/gen/bias_schematic.py
-	@mkdir -p build/schematics
-	python3 cells/gen/bias_schematic.py bias $@
-
-generated: $(GENERATED)
-
-schematics: generated
-	cp $(GENERATED) cells/
 
 # SCHEMATICS TO NETLISTS
 netlists: $(NETLISTS)
@@ -77,7 +51,7 @@ signoff: signoff-drawn signoff-loop
 signoff-drawn: netlists layout
 	signoff run signoff/doorza_int1.toml
 
-signoff-loop: netlists generated layout
+signoff-loop: netlists layout
 	signoff run $(CONFIG)
 
 pending:
