@@ -1,5 +1,5 @@
-* Supply, reference, input and DAC controls of the integrator benches, and
-* the bias. The parameter window sets the first DAC's state.
+* Supply, reference, input and DAC controls of the integrator benches. The
+* parameter window sets the first DAC's state.
 
 * SUPPLY, REFERENCE AND INPUT
 vdd vdd 0 {vdd}
@@ -25,6 +25,3 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vjoin join 0 {vdd-window*vdd}
 vjoinb joinb 0 {window*vdd}
-
-xbias vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
-

@@ -1,13 +1,19 @@
 Doorza input-referred noise of the drawn first integrator with its DAC
-* The closed cell, extracted, with a 100 GOhm servo across each integrating
-* capacitor to hold the operating point below 1 Hz; the second integrator
-* loads it as in the loop.
+* The extracted cell alone. A 100 GOhm servo across each integrating
+* capacitor holds the operating point below 1 Hz, and the second integrator's
+* input resistors load it as in the loop, ending on a source at its virtual
+* ground. The bias is a bench current of 3.4 uA, the bias block's output at
+* ss_cold and its lowest over the corners, and vcm is the midpoint of the
+* reference. The noise of the bias block and of the second integrator is left
+* out here; the schematic noise bench carries it.
 
-.param ac2=0 cm2=0
 .param window=0
 .include spice/doorza_int1.sp
 .include benches/bench_sources.sp
-.include benches/second_stage.sp
+
+* BIAS
+ibias vdd ibias1 3.4u
+vcm vcm 0 {(vrefp+vrefn)/2}
 
 * FIRST INTEGRATOR
 xint1 vip vin x1p x1n sum1p sum1n vrp vrn up upb dn dnb join joinb vcm ibias1
@@ -15,6 +21,15 @@ xint1 vip vin x1p x1n sum1p sum1n vrp vrn up upb dn dnb join joinb vcm ibias1
 rservo1p x1p sum1p 100G
 rservo1n x1n sum1n 100G
 
-.nodeset v(x1p)=0.9 v(x1n)=0.9 v(x2p)=0.9 v(x2n)=0.9
+* SECOND INTEGRATOR INPUT
+xr2p1 x1p r2p_a 0 sky130_fd_pr__res_high_po w=1 l=239.34
+xr2p2 r2p_a r2p_b 0 sky130_fd_pr__res_high_po w=1 l=239.34
+xr2p3 r2p_b ground2 0 sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n1 x1n r2n_a 0 sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n2 r2n_a r2n_b 0 sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n3 r2n_b ground2 0 sky130_fd_pr__res_high_po w=1 l=239.34
+vground2 ground2 0 0.9
+
+.nodeset v(x1p)=0.9 v(x1n)=0.9
 .include benches/noise_states.sp
 .end

@@ -9,6 +9,8 @@
 .include benches/bench_sources.sp
 .include benches/second_stage.sp
 
+xbias vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
+
 * FIRST INTEGRATOR
 xint1 vip vin x1p x1n sum1p sum1n gate1p gate1n cms1 cmg1 vrp vrn up upb dn dnb
 + join joinb vcm ibias1 vdd 0 doorza_int1_core

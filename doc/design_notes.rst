@@ -99,3 +99,40 @@ Benches
 - A loop-gain phase unwrapped from 1 Hz can carry a whole turn. With the Miller
   capacitors at a quarter of their value the CMFB margin read 386 deg. Both
   margins are now wrapped into -180 to 180 deg.
+
+Drawn first integrator
+----------------------
+
+- The kit's generators draw res_high_po only in fixed widths (0.35, 0.69,
+  1.41 um and up), and LVS compares the extracted fixed-width device by name.
+  The 1 um R1 and Rd1 units could not be drawn, so every unit is now a
+  res_high_po_1p41 strip of 270.17 um, which gives the same 62.5 kOhm in
+  ngspice. The OTA's nulling and sense resistors take the fixed-width names
+  of the widths that they already had. The wider strips add capacitance on
+  the summing nodes, and the first integrator's loop bandwidth at tt on the
+  schematic moved from 6.62 to 6.58 MHz.
+- The MIM spacing rule to other metal3 (capm.11) leaves room to reach a
+  bottom plate only on the side where the plate extends past the MIM, so the
+  bottom plates of C1 are joined in the channels on their right-hand side,
+  with two metal2 crossings under the array.
+- A via4 cannot land on the MIM's top-plate contact. Each top plate gets a
+  metal4 tab into the gap below it, and the via to the metal5 summing straps
+  sits on the tab.
+- The pfets and joining devices of the DAC are drawn without bottom gate
+  contacts, and the generator then centres them 0.155 to 0.18 um lower. Their
+  cells are placed that much higher to stay on the wiring grid.
+- A second ``gds write`` in one Magic session drops the resistor marker layer,
+  and the strips then extract as generic poly resistors. The layout script
+  writes the GDS once, at its end.
+- The first noise bench of the drawn cell used the bias block and the second
+  integrator as they sit in the loop. Sign-off holds a row of kind analog to
+  drawn cells only, so it judged the row on schematics. The bench now loads
+  the cell with the second integrator's input resistors and biases it with a
+  bench current of 3.4 uA (the bias block's output at ss_cold) and a bench
+  vcm. It then leaves out the noise of the bias block and of the second
+  integrator. At ss_cold it reads 24.0 uVrms on the schematic and 23.6 uVrms
+  extracted, against 30.6 uVrms for the schematic bench of the models
+  configuration, which keeps both. With the second integrator put back and
+  the bench bias kept, the schematic reads 26.0 uVrms, so the bias block
+  accounts for most of the difference. The models configuration's noise row
+  therefore stays the one that covers the whole chain.

@@ -81,13 +81,15 @@ built yet; such parts stand on the pending list (``signoff/pending``).
      - high
      - The PMOS that set the first-stage output are pfet_01v8_lvt.
      - ``ota1`` and ``ota2`` at ss_cold; the 1.5 V crossing run
+       (``make crossings``, recorded in the crossings record)
    * - R10
      - Through 1 kOhm on each reference pin the DAC current drops the
        reference by about 9 mV, 0.6 percent of full scale at +-0.4 V.
      - medium
      - Every bench feeds the reference through 100 Ohm with a 10 nF bypass,
        and the datasheet states that limit.
-     - ``loop`` bench sources; the 1 kOhm crossing run is later
+     - ``loop`` bench sources; the 1 kOhm crossing run at tt and ss_cold
+       (``make crossings``)
    * - R11
      - Both return-to-zero edges jitter, so 100 ps rms costs 1.2 to 2.4 dB
        against the 1 dB stretch row.
@@ -100,7 +102,8 @@ built yet; such parts stand on the pending list (``signoff/pending``).
      - medium
      - Td near 6 ns at tt and at most 20 ns of loop delay at ss_cold, with Td
        at ff_hot at least twice the comparator's decision time.
-     - ``loop`` bench ``eld_ns`` at every corner
+     - ``loop`` bench ``eld_ns`` at every corner; the ``decision`` crossing
+       run compares Td with the decision time at 1 mV and 0.1 mV
    * - R13
      - A 2 uA beta-multiplier core gives 1.1 to 1.4 uA at ss_cold, too near
        the 1 uA start-up row.
@@ -126,7 +129,8 @@ built yet; such parts stand on the pending list (``signoff/pending``).
      - The drawn first integrator gets a configuration of kind analog with
        its layout script, LVS schematic and extracted benches, and the loop
        bench's delay row uses that netlist.
-     - later (layout); on the pending list as ``doorza_int1_layout``
+     - configuration ``doorza_int1`` (DRC, LVS, noise on the extracted
+       cell); ``loop`` and ``loop_duty`` simulate the extracted cell
    * - S2
      - The clock's allowed duty error of +-0.5 percent is gain error of up to
        0.5 percent of full scale at +-0.4 V, which the DC budget did not carry.
@@ -137,3 +141,90 @@ built yet; such parts stand on the pending list (``signoff/pending``).
        there at every corner, against 2.
      - ``loop_duty`` bench, row ``dc_duty`` of the project's own
        configuration
+
+Review of the first transistor loop
+-----------------------------------
+
+The first whole loop was read as netlists and waveforms and its sign-off was
+run on a clean clone. These findings followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - The leaf schematics were written by scripts from size tables, as
+       devices on a grid joined only by net labels, so the topology could
+       not be read from them.
+     - medium
+     - The schematics are drawn by hand with wires and are the sources, each
+       size with its reason beside the device. The generators and their
+       comparison are gone, and the OTA fault patches the schematic.
+     - netlists compared device by device before and after the redraw; the
+       ``ota1`` figures at tt unchanged
+   * - V2
+     - The common-mode divider in the bias draws about 2 uA from the
+       reference pins, and the supply-current figure counted only vdd.
+     - low
+     - The loop bench reads the vrefp pin current while the DAC window is
+       closed (``vrefp_other_ua``) and adds it to ``idd_ua``; ``vdd_ua`` is
+       printed beside it.
+     - ``loop`` bench, row ``idd``
+   * - V3
+     - At +-0.4 V the loop settles into a periodic pattern and the DC row
+       reads exactly 0, which hides any gain error under 1 percent of full
+       scale.
+     - medium
+     - Nine DC inputs from -0.7 V to +0.7 V over 50 + 600 cycles at tt and
+       ss_cold, each density corrected by the first integrator's change of
+       state.
+     - later (DC transfer run of the datasheet)
+   * - V4
+     - Start-up was shown only for a 10 us ramp from 0 V.
+     - low
+     - Ramps of 1 us and 1 ms and a dip of the supply to 0.6 V for 10 us, at
+       ss_cold and ff_hot. The bias restarts in every case.
+     - ``startup_cases`` crossing run (``make crossings``)
+   * - V5
+     - Nothing drives the loop past full scale, so the overload recovery is
+       unknown.
+     - medium
+     - +1.0 V for 100 cycles, then +0.4 V at tt, counting the cycles until the
+       density is back within 2 percent of full scale.
+     - later (overload run of the datasheet)
+
+Review of the plan for the drawn integrator
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L2
+     - The extracted netlist is flat, so the loop bench's probe of the heads
+       through the integrator's inner level no longer exists and every loop
+       row would fail with "no such vector".
+     - high
+     - headp, headn, sump and sumn are labelled in the drawn cell's top
+       level. The loop benches probe the heads by their flat names and the
+       summing nodes through the modulator's nets.
+     - unit test ``test_probes.tcl`` finds every probed name in the extracted
+       netlist; ``loop`` and ``loop_duty`` on the extracted cell
+   * - L5
+     - Dummies that share a diffusion with the quad or the load row, and
+       dummy strips with a floating end, count as extra devices in LVS.
+     - medium
+     - Every MOS dummy has its own diffusion with all terminals on one net
+       (vss for NMOS, vdd for PMOS in the vdd well), and both ends of each
+       dummy strip are on vss.
+     - LVS of the drawn cell

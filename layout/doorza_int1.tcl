@@ -194,23 +194,28 @@ proc int1_capacitors {} {
 # left (MPP, MNP), headn side on the right (MNN, MPN), MNJ and MPJ on the axis.
 # Gates and references leave upwards, heads downwards to buses at y = 47.
 
+# Both source fingers to a reference line that rises at source_x, and the
+# drain down to the head bus at y = 47.
+proc switch_terminals {cx finger source_y drain_y source_x} {
+    foreach dx [list -$finger $finger] {
+        contact via1 [expr {$cx + $dx - 0.13}] $source_y [expr {$cx + $dx + 0.13}] [expr {$source_y + 0.4}]
+    }
+    set left [expr {min($cx - $finger - 0.13, $source_x - 0.2)}]
+    set right [expr {max($cx + $finger + 0.13, $source_x + 0.2)}]
+    rect metal2 $left $source_y $right [expr {$source_y + 0.4}]
+    rect metal2 [expr {$source_x - 0.2}] $source_y [expr {$source_x + 0.2}] 103.0
+
+    contact via1 [expr {$cx - 0.13}] $drain_y [expr {$cx + 0.13}] [expr {$drain_y + 0.4}]
+    rect metal2 [expr {$cx - 0.2}] 47.0 [expr {$cx + 0.2}] [expr {$drain_y + 0.4}]
+}
+
 proc pmos_head_wires {cx cy side gate_x source_x} {
     # gate fingers joined over the top contacts, gate up on metal2
     rect metal1 [expr {$cx - 0.475}] [expr {$cy + 7.705}] [expr {$cx + 0.475}] [expr {$cy + 7.935}]
     rect metal1 [expr {$cx - 0.15}] [expr {$cy + 7.705}] [expr {$cx + 0.15}] [expr {$cy + 9.9}]
     dot via1 $cx [expr {$cy + 9.6}] 0.26
     rect metal2 [expr {$gate_x - 0.2}] [expr {$cy + 9.4}] [expr {$gate_x + 0.2}] 172.0
-    # sources to the reference line
-    foreach dx {-0.64 0.64} {
-        contact via1 [expr {$cx + $dx - 0.13}] [expr {$cy + 4.5}] [expr {$cx + $dx + 0.13}] [expr {$cy + 4.9}]
-    }
-    set left [expr {min($cx - 0.77, $source_x - 0.2)}]
-    set right [expr {max($cx + 0.77, $source_x + 0.2)}]
-    rect metal2 $left [expr {$cy + 4.5}] $right [expr {$cy + 4.9}]
-    rect metal2 [expr {$source_x - 0.2}] [expr {$cy + 4.5}] [expr {$source_x + 0.2}] 103.0
-    # drain down to the head bus
-    contact via1 [expr {$cx - 0.13}] [expr {$cy - 4.9}] [expr {$cx + 0.13}] [expr {$cy - 4.5}]
-    rect metal2 [expr {$cx - 0.2}] 47.0 [expr {$cx + 0.2}] [expr {$cy - 4.5}]
+    switch_terminals $cx 0.64 [expr {$cy + 4.5}] [expr {$cy - 4.9}] $source_x
     # n-tap ring to the vdd bar
     rect locali [expr {$cx + 0.6}] [expr {$cy + 8.245}] [expr {$cx + 1.2}] 90.9
     contact mcon [expr {$cx + 0.815}] 90.2 [expr {$cx + 0.985}] 90.37
@@ -226,17 +231,7 @@ proc nmos_head_wires {cx cy side gate_x source_x} {
     rect metal1 [expr {min($xi, $xo)}] [expr {$cy - 4.39}] [expr {max($xi, $xo)}] [expr {$cy + 6.4}]
     contact via1 [expr {min($xi, $xo)}] [expr {$cy + 5.8}] [expr {max($xi, $xo)}] [expr {$cy + 6.2}]
     rect metal2 [expr {$gate_x - 0.2}] [expr {$cy + 5.7}] [expr {$gate_x + 0.2}] 172.0
-    # sources
-    foreach dx {-0.48 0.48} {
-        contact via1 [expr {$cx + $dx - 0.13}] [expr {$cy + 2.5}] [expr {$cx + $dx + 0.13}] [expr {$cy + 2.9}]
-    }
-    set left [expr {min($cx - 0.61, $source_x - 0.2)}]
-    set right [expr {max($cx + 0.61, $source_x + 0.2)}]
-    rect metal2 $left [expr {$cy + 2.5}] $right [expr {$cy + 2.9}]
-    rect metal2 [expr {$source_x - 0.2}] [expr {$cy + 2.5}] [expr {$source_x + 0.2}] 103.0
-    # drain
-    contact via1 [expr {$cx - 0.13}] [expr {$cy - 3.5}] [expr {$cx + 0.13}] [expr {$cy - 3.1}]
-    rect metal2 [expr {$cx - 0.2}] 47.0 [expr {$cx + 0.2}] [expr {$cy - 3.1}]
+    switch_terminals $cx 0.48 [expr {$cy + 2.5}] [expr {$cy - 3.5}] $source_x
     # p-tap ring to the vss rail
     rect locali [expr {$cx - 0.5}] [expr {$cy - 6.3}] [expr {$cx + 0.5}] [expr {$cy - 4.7}]
     contact mcon [expr {$cx - 0.085}] [expr {$cy - 6.1}] [expr {$cx + 0.085}] [expr {$cy - 5.93}]
