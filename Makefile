@@ -8,7 +8,7 @@ CONFIG := signoff/doorza.toml
 all: loop
 
 # MAIN JOB
-loop: netlists
+loop: netlists layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # SCHEMATICS TO NETLISTS
@@ -58,7 +58,7 @@ pending:
 	@cat signoff/pending
 
 # RUNS OUTSIDE CI
-tone: netlists
+tone: netlists extract
 	tclsh scripts/tone.tcl
 
 plot: netlists

@@ -1,10 +1,12 @@
 # Standalone decks for runs outside the sign-off tool: the kit's models at
-# the typical corner, the cell netlists from build/xschem, then the bench
-# with its .include lines resolved from the project root.
+# the typical corner, the cell netlists from build/xschem, the extracted
+# netlists of the drawn cells named, then the bench with its .include lines
+# resolved from the project root. A drawn cell's own SPICE file is left out,
+# because ngspice would keep whichever definition comes first.
 
 namespace eval kit_deck {}
 
-proc kit_deck::write {root bench path replacements} {
+proc kit_deck::write {root bench path replacements {drawn {}}} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -28,9 +30,20 @@ proc kit_deck::write {root bench path replacements} {
     foreach netlist [lsort [glob -directory [file join $root build xschem] *.spice]] {
         lappend deck ".include $netlist"
     }
+    set skipped {}
+    foreach cell $drawn {
+        set netlist [file join $root build extracted $cell.spice]
+        if {![file readable $netlist]} {
+            error "no extracted netlist $netlist; run make extract"
+        }
+        lappend deck ".include $netlist"
+        lappend skipped spice/$cell.sp
+    }
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> file]} {
-            lappend deck ".include [file join $root $file]"
+            if {$file ni $skipped} {
+                lappend deck ".include [file join $root $file]"
+            }
         } else {
             lappend deck $line
         }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# The loop at tt with a 1 kHz tone: runs the tone bench in ngspice, then
-# filters the bitstream by sinc3 over 64 and fits a sine to it.
+# The loop at tt with a 1 kHz tone, the first integrator extracted: runs the
+# tone bench in ngspice, then filters the bitstream by sinc3 over 64 and fits
+# a sine to it.
 # usage: tone.tcl ?-analyse-only? ?folder?   (default folder build/tone)
 
 set here [file dirname [file normalize [info script]]]
@@ -24,7 +25,7 @@ file mkdir $folder
 # RUN
 if {!$analyse_only} {
     set deck [file join $folder tone.sp]
-    kit_deck::write $root benches/tone.sp $deck {}
+    kit_deck::write $root benches/tone.sp $deck {} doorza_int1
     set start [clock seconds]
     lassign [kit_deck::run $deck] code output
     set channel [open [file join $folder ngspice.log] w]

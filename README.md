@@ -90,34 +90,41 @@ pulse width is the clock's high time, so duty error is gain error.
 
 | folder | content |
 |---|---|
-| cells | xschem leaf cells (doorza_ota, doorza_comparator, doorza_rz_logic, doorza_dac, doorza_bias); cells/gen holds the scripts that write them |
-| spice | integrators and modulator as SPICE subcircuits |
-| benches | ngspice testbenches, one for each row |
-| scripts | the loop bench's figures, the tone run and the DAC plot (Tcl) |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| tests | unit tests of the project's own measurements, test cases and the planted fault |
-| doc | design review, design notes and plots |
+| cells | xschem leaf cells (doorza_ota, doorza_comparator, doorza_rz_logic, doorza_dac, doorza_bias), drawn by hand and the sources of their netlists |
+| spice | integrators and modulator as SPICE subcircuits; doorza_int1 is the drawn cell's LVS schematic, doorza_int1_core its open form for the block benches |
+| layout | the Magic script that draws doorza_int1 and the script of its picture |
+| benches | ngspice testbenches and the pieces they share |
+| crossings | the configuration of the crossing runs, read only by `signoff sim` |
+| scripts | the loop bench's figures, the crossing runs, the probe-name check, the tone run and the DAC plot (Tcl) |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| tests | unit tests of the project's own measurements, test cases and the planted faults |
+| doc | design review, design notes, the crossings record and plots |
 
-The schematics are written by the scripts in cells/gen from their size tables
-(`make schematics`), and sign-off checks that the committed schematics equal
-freshly generated ones. Netlists are made from the schematics by xschem and are
-not committed.
+Netlists are made from the schematics by xschem, the GDS from the layout
+script by Magic, and the extracted netlist by `signoff extract`. None of them
+is committed.
 
 ## Tools
 
-The project needs ngspice 45, xschem with the SKY130 kit under `PDK_ROOT`,
-Tcl 8.6, Python 3 (schematic generators) and gnuplot (plots only). Sign-off is
-the machine's `signoff` command: only a last line of `SIGNOFF PASS` is signed
-off. While rows stand on the pending list it ends in `SIGNOFF OPEN`.
+The project needs ngspice 45, xschem and Magic with the SKY130 kit under
+`PDK_ROOT`, Tcl 8.6, KLayout's Python module under `PYTHON_EXE` (layout
+picture only) and gnuplot (plots only). Sign-off is the machine's `signoff`
+command, which runs KLayout, Magic and Netgen for DRC, LVS and extraction.
+Only a last line of `SIGNOFF PASS` is signed off. While rows stand on the
+pending list it ends in `SIGNOFF OPEN`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | netlists the cells and runs the loop at tt, printing bit density, loop delay and supply current |
-| `make test` | unit tests of the project's measurements, then the whole `signoff run signoff/doorza.toml` |
-| `make tone` | the loop at tt with a 1 kHz tone at -6 dBFS over one tone period, filtered by sinc3 over 64 and fitted to a sine (outside CI) |
+| `make` | netlists the cells, draws the first integrator and runs the loop at tt, printing bit density, loop delay and supply current |
+| `make layout` | `build/gds/doorza_int1.gds` from `layout/doorza_int1.tcl` |
+| `make extract` | the flat extracted netlist of doorza_int1 in `build/extracted` |
+| `make test` | unit tests of the project's measurements, then the whole `signoff run` of `signoff/doorza_int1.toml` and of `signoff/doorza.toml` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` (outside CI) |
+| `make tone` | the loop at tt with the extracted first integrator and a 1 kHz tone at -6 dBFS over one tone period, filtered by sinc3 over 64 and fitted to a sine (outside CI) |
 | `make plot` | `doc/dac_current.png` from the tone run |
+| `make layout-plot` | `doc/doorza_int1_layout.png` from the GDS |
 | `make pending` | prints the pending list |
 
 ## Runs outside CI
