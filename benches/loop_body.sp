@@ -1,8 +1,8 @@
 * Two modulators at -0.4 V and +0.4 V DC. Each copy has its own supply,
 * reference and input sources, so the supply current of one copy can be read
 * alone. A zero-volt source between each vrefp bypass capacitor and its pin
-* gives the pin current while the DAC window is closed, which is the reference
-* current that is not the DAC's. The including deck sets the clock duty
+* gives the pin current in the operating point, where the DAC window is
+* closed, which is the reference current that is not the DAC's. The including deck sets the clock duty
 * (duty) and the reference source resistance (rref).
 
 .include spice/doorza_int1.sp

@@ -25,7 +25,10 @@ proc dac_half {} {
 
 # ONE COPY
 # Columns after time: clk dout headp headn sump sumn x1p x1n x2p x2n i(vdd)
-# and the vrefp pin current.
+# and the vrefp pin current. The pin current is read in the operating point at
+# the start of the record, where the window is closed and the heads are
+# joined: during the run the bypass capacitor and the pin's capacitance make
+# the trapezoidal rule ring by about 100 uA from step to step.
 proc copy_figures {path input} {
     global settle counted full_scale common
     set table [wave::read $path]
@@ -56,7 +59,6 @@ proc copy_figures {path input} {
     set ones 0
     set delays {}
     set heads {}
-    set references {}
     for {set k $settle} {$k < $settle + $counted} {incr k} {
         set edge [lindex $rises $k]
         set next [lindex $rises [expr {$k + 1}]]
@@ -83,12 +85,6 @@ proc copy_figures {path input} {
         set head [expr {[wave::at $times $wave($headp) $after] - [wave::at $times $wave($headn) $after]}]
         lappend heads [expr {abs($head)}]
 
-        # reference pin current with the window closed and the heads joined
-        set quiet [expr {$edge + 0.625 * $period}]
-        if {$quiet >= $next - 2e-9} {
-            error "$path cycle $k is too short for the reference current"
-        }
-        lappend references [wave::mean $times $wave($reference) $quiet [expr {$next - 2e-9}]]
     }
 
     set start [lindex $rises $settle]
@@ -113,7 +109,7 @@ proc copy_figures {path input} {
         eld_mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$delays]] / [llength $delays]}] \
         head [tcl::mathfunc::max {*}$heads] \
         vdd [expr {-[wave::mean $times $wave($supply) $start $stop]}] \
-        reference [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$references]] / [llength $references]}] \
+        reference [lindex $wave($reference) 0] \
         swing1 $swing1 \
         swing2 $swing2]
 }

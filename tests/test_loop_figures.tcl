@@ -15,7 +15,7 @@ proc loop_run {name lo hi} {
 # lo: 49 ones of 200 gives -0.51, 1.0% FS from -0.5; hi: 152 gives 0.52, 2.0%.
 lassign [loop_run worse_high \
     {ones 49 eld 7e-9 idd 50e-6 head 0.004 swing1 0.30 swing2 0.20} \
-    {ones 152 eld 9e-9 idd 80e-6 head 0.002 swing1 0.25 swing2 0.45 reference 2e-6}] status output
+    {ones 152 eld 9e-9 idd 80e-6 head 0.002 swing1 0.25 swing2 0.45 reference 5e-6 first_reference 2e-6}] status output
 check "loop figures run" [expr {$status == 0}] $output
 check "loop error picks the high copy" [near [figure $output error_pct] 2.0 1e-6] [figure $output error_pct]
 check "loop density of the low copy" [near [figure $output density_lo] -0.51 1e-6]
@@ -23,7 +23,7 @@ check "loop delay from the rising edge" [near [figure $output eld_ns] 9.0 0.01] 
 check "loop mean delay" [near [figure $output eld_mean_ns] 8.0 0.01] [figure $output eld_mean_ns]
 check "loop supply current counts the reference" [near [figure $output idd_ua] 82.0 0.01] [figure $output idd_ua]
 check "loop supply current of vdd alone" [near [figure $output vdd_ua] 80.0 0.01] [figure $output vdd_ua]
-check "loop reference current leaves out the DAC" [near [figure $output vrefp_other_ua] 2.0 0.001] [figure $output vrefp_other_ua]
+check "loop reference current from the first row" [near [figure $output vrefp_other_ua] 2.0 0.001] [figure $output vrefp_other_ua]
 check "loop head voltage after the window" [near [figure $output head_mv] 4.0 0.01] [figure $output head_mv]
 check "loop first integrator swing" [near [figure $output v1_peak_v] 0.30 1e-6]
 check "loop second integrator swing" [near [figure $output v2_peak_v] 0.45 1e-6]

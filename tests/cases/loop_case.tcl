@@ -5,7 +5,8 @@ namespace eval loop_case {}
 
 # options: ones (in cycles 50 to 249), eld (s), idd (A), head (V),
 # swing1 and swing2 (V), reference (A, vrefp pin current with the window
-# closed; the DAC adds 3.2 uA while it is open), cycles (clock edges written)
+# closed; the DAC adds 3.2 uA while it is open, and the first row reads
+# first_reference when given), cycles (clock edges written)
 proc loop_case::write {path options} {
     set period 488.28125e-9
     set start [expr {$period / 4.0}]
@@ -16,6 +17,7 @@ proc loop_case::write {path options} {
     set swing1 [dict get $options swing1]
     set swing2 [dict get $options swing2]
     set reference [expr {[dict exists $options reference] ? [dict get $options reference] : 0.0}]
+    set first_reference [expr {[dict exists $options first_reference] ? [dict get $options first_reference] : $reference}]
     set cycles [expr {[dict exists $options cycles] ? [dict get $options cycles] : 252}]
     set vdd 1.8
 
@@ -63,6 +65,8 @@ proc loop_case::write {path options} {
                 $t $clk $dout $hp $hn $x1 $x2 [expr {-$idd}] $pin]
         }
     }
+
+    lset rows 0 [lreplace [lindex $rows 0] end end [format %.6e $first_reference]]
 
     set channel [open $path w]
     puts $channel "time v(clk) v(dout) v(headp) v(headn) v(sump) v(sumn) v(x1p) v(x1n) v(x2p) v(x2n) i(vdd) i(vsrp)"
