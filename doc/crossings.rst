@@ -76,18 +76,18 @@ loop
 
 Command: ``signoff sim crossings/crossings.toml loop --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high`` (exit status 0)
 
-- ss_cold_rc_low: error_pct = 1 (met), eld_ns = 8.158 (met), idd_ua = 90.26, head_mv = 1.1, v1_peak_v = 0.423, v2_peak_v = 0.353
-- ff_hot_low_rc_low: error_pct = 0 (met), eld_ns = 6.471 (met), idd_ua = 117.25, head_mv = 1.616, v1_peak_v = 0.377, v2_peak_v = 0.27
-- ff_hot_low_rc_high: error_pct = 0 (met), eld_ns = 8.509 (met), idd_ua = 80.3, head_mv = 0.849, v1_peak_v = 0.227, v2_peak_v = 0.103
-- ff_hot_rc_high: error_pct = 0 (met), eld_ns = 7.54 (met), idd_ua = 86.17, head_mv = 4.022, v1_peak_v = 0.237, v2_peak_v = 0.117
+- ss_cold_rc_low: error_pct = 1 (met), eld_ns = 8.158 (met), idd_ua = 90.27, head_mv = 1.1, v1_peak_v = 0.423, v2_peak_v = 0.353
+- ff_hot_low_rc_low: error_pct = 0 (met), eld_ns = 6.471 (met), idd_ua = 117.43, head_mv = 1.616, v1_peak_v = 0.377, v2_peak_v = 0.27
+- ff_hot_low_rc_high: error_pct = 0 (met), eld_ns = 8.509 (met), idd_ua = 80.72, head_mv = 0.849, v1_peak_v = 0.227, v2_peak_v = 0.103
+- ff_hot_rc_high: error_pct = 0 (met), eld_ns = 7.54 (met), idd_ua = 86.03, head_mv = 4.022, v1_peak_v = 0.237, v2_peak_v = 0.117
 
 loop_ref1k
 ----------
 
 Command: ``signoff sim crossings/crossings.toml loop_ref1k --corner tt,ss_cold`` (exit status 0)
 
-- tt: error_pct = 1 (met), eld_ns = 7.053 (met), vrefp_other_ua = 2.456
-- ss_cold: error_pct = 1 (met), eld_ns = 11.144 (met), vrefp_other_ua = 1.882
+- tt: error_pct = 1 (met), eld_ns = 7.053 (met), vrefp_other_ua = 1.987
+- ss_cold: error_pct = 1 (met), eld_ns = 11.144 (met), vrefp_other_ua = 1.817
 
 startup_cases
 -------------

@@ -131,7 +131,7 @@ Drawn first integrator
   bench current of 3.4 uA (the bias block's output at ss_cold) and a bench
   vcm. It then leaves out the noise of the bias block and of the second
   integrator. At ss_cold it reads 24.0 uVrms on the schematic and 23.6 uVrms
-  extracted, against 30.6 uVrms for the schematic bench of the models
+  extracted, against 30.5 uVrms for the schematic bench of the models
   configuration, which keeps both. With the second integrator put back and
   the bench bias kept, the schematic reads 26.0 uVrms, so the bias block
   accounts for most of the difference. The models configuration's noise row

@@ -30,47 +30,112 @@ input and 2.5 after the first integrator.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells,
-with junction areas and estimated wire loads), made by the whole
-`signoff run signoff/doorza.toml` that CI ran on these sources (its
-`spec/values.csv`), except where a note says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+Every figure below is made by the whole `signoff run` of
+`signoff/doorza.toml` and `signoff/doorza_int1.toml` that CI ran on these
+sources (their `spec/values.csv` and bench logs), except where a note says
+otherwise. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low), each
-with vrefp = 1.3 V and vrefn = 0.5 V. No figure here comes from an extracted
-layout or from the model, neither of which exists yet.
+with vrefp = 1.3 V and vrefn = 0.5 V. The source column says what was
+simulated:
 
-| figure | bench | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|---|
-| DC error at +-0.4 V, 200 cycles (% FS) | loop | 0 | 0 | 0 | 2 |
-| DC error at 49.5 % clock duty (% FS) | loop_duty | 1 | 1 | 1 | 2 |
-| excess loop delay, worst cycle (ns) | loop | 7.04 | 11.13 | 5.25 | 24 |
-| supply current, DAC reference current excluded (uA) | loop | 87.3 | 61.7 | 121.9 | 160 at tt |
-| first OTA gain at 10 Hz with its load (dB) | ota1 | 72.2 | 71.4 | 70.6 | 60 |
-| first integrator loop UGB (MHz) | ota1 | 6.62 | 5.40 | 8.24 | 4 |
-| first integrator phase margin (deg) | ota1 | 91.0 | 94.5 | 87.6 | 55 |
-| first OTA CMFB phase margin (deg) | ota1 | 66.6 | 70.6 | 62.7 | 55 |
-| second OTA gain at 10 Hz with its load (dB) | ota2 | 77.4 | 76.5 | 75.5 | 60 |
-| second integrator loop UGB (MHz) | ota2 | 6.93 | 5.65 | 8.62 | 4 |
-| second integrator phase margin (deg) | ota2 | 89.8 | 93.7 | 86.0 | 55 |
-| second OTA CMFB phase margin (deg) | ota2 | 66.4 | 70.5 | 62.1 | 55 |
-| bias current after a supply ramp from 0 V (uA) | startup | 4.98 | 3.42 | 7.04 | 1 |
-| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | 25.7 | 30.6 | 27.8 | 60 |
-| input offset, 3 sigma of 30 mismatch samples (mV) | offset | 6.95 | 7.26 | 6.96 | 12 |
+- extracted: the loop with the first integrator drawn and extracted
+  (capacitance only) and the other cells as schematics;
+- schematic: xschem netlists of the leaf cells with junction areas, the
+  integrators' open cores with estimated wire loads;
+- cell, extracted: the drawn first integrator alone, extracted.
 
-Sign-off runs the mismatch samples of the offset row at tt only; the ss_cold
-and ff_hot offsets above are from `signoff sim signoff/doorza.toml offset
---corner CORNER` runs of the same bench. The whole sign-off run took about
-4 minutes on 8 cores.
+No figure comes from the model, which does not exist yet.
+
+| figure | bench | source | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| DC error at +-0.4 V, 200 cycles (% FS) | loop | extracted | 0 | 0 | 0 | 2 |
+| DC error at 49.5 % clock duty (% FS) | loop_duty | extracted | 1 | 1 | 1 | 2 |
+| excess loop delay, worst cycle (ns) | loop | extracted | 7.13 | 11.18 | 5.29 | 24 |
+| supply current, DAC reference current excluded (uA) | loop | extracted | 88.1 | 62.2 | 123.2 | 160 at tt |
+| of which vdd (uA) | loop | extracted | 86.1 | 60.4 | 121.0 | |
+| of which vrefp, DAC idle (uA) | loop | extracted | 2.00 | 1.82 | 2.24 | |
+| first OTA gain at 10 Hz with its load (dB) | ota1 | schematic | 72.2 | 71.4 | 70.6 | 60 |
+| first integrator loop UGB (MHz) | ota1 | schematic | 6.58 | 5.37 | 8.20 | 4 |
+| first integrator phase margin (deg) | ota1 | schematic | 90.2 | 93.8 | 86.9 | 55 |
+| first OTA CMFB phase margin (deg) | ota1 | schematic | 66.5 | 70.6 | 62.6 | 55 |
+| second OTA gain at 10 Hz with its load (dB) | ota2 | schematic | 77.4 | 76.5 | 75.5 | 60 |
+| second integrator loop UGB (MHz) | ota2 | schematic | 6.93 | 5.65 | 8.62 | 4 |
+| second integrator phase margin (deg) | ota2 | schematic | 89.8 | 93.7 | 86.0 | 55 |
+| second OTA CMFB phase margin (deg) | ota2 | schematic | 66.4 | 70.5 | 62.1 | 55 |
+| bias current after a supply ramp from 0 V (uA) | startup | schematic | 4.98 | 3.42 | 7.04 | 1 |
+| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.7 | 30.5 | 27.8 | 60 |
+| the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 23.6 | 27.7 | 60 |
+| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.14 | 6.52 | 5.94 | 12 |
+| area of the drawn first integrator (um2) | lvs | cell, extracted | 49,903 | | | budget 100,000 |
+
+The drawn first integrator has zero DRC errors in KLayout's and Magic's full
+rules and matches its schematic in LVS. With it extracted in the loop, the
+excess loop delay at ss_cold stays under the design budget of 12 ns. The
+supply current counts the vrefp
+pin current that is not the DAC's (the common-mode divider in the bias),
+read in the operating point at the start of the loop run, where the DAC
+window is closed. Sign-off runs the mismatch samples of the offset row at tt
+only; the ss_cold and ff_hot offsets are from one
+`signoff sim signoff/doorza.toml offset --corner ss_cold,ff_hot --samples 30`
+run of the same bench on the same sources. The whole CI run took about
+10 minutes on 8 cores.
 
 The DC error reads exactly zero because a second-order loop at a DC input of
 half full scale settles into a periodic pattern whose density is exactly 0.5.
 The noise is an estimate, because ngspice has no periodic noise analysis: the
 noise power of the first integrator with its DAC is averaged over the two
-states the DAC spends half of each period in.
+states the DAC spends half of each period in. The drawn cell's noise row
+leaves out the noise of the bias block and of the second integrator, which
+the schematic row carries, so the schematic row is the one for the whole
+chain.
 
 The peak SNDR row, the agreement between model and transistors, the two
-stretch rows, the decimator and its flow, and the drawn first integrator are
-not built yet. They stand on the pending list (`signoff/pending`), which CI
-prints.
+stretch rows, the decimator and its flow, and the datasheet are not built
+yet. They stand on the pending list (`signoff/pending`), which CI prints.
+
+## Drawn first integrator
+
+doorza_int1 is drawn whole by one Magic script, `layout/doorza_int1.tcl`,
+from the kit's device generators with explicit wiring: 292 x 171 um
+(49,903 um2).
+
+![Drawn first integrator](doc/doorza_int1_layout.png)
+
+- The resistor array at the bottom holds the 12 units of R1 and Rd1 as equal
+  res_high_po strips of 1.41 x 270.17 um in the order dummy, A B C D A B B A
+  D C B A, dummy (A = R1p, B = R1n, C = Rd1p, D = Rd1n), so every group has
+  its centroid at the array's centre. Both ends of each dummy strip are on
+  vss.
+- The OTA sits at the left. Its input pair is a common-centroid quad of
+  halves with a dummy at each row end and a substrate guard ring, its loads
+  and CMFB loads share one row reading A B B A with dummies at the ends, and
+  its second stage, Miller capacitors and nulling resistors are mirrored about
+  its vertical axis. The CMFB sense resistors are 16 interleaved strips.
+- C1 is two columns of four MIM units reading A B B A beside B A A B
+  (A = C1p, B = C1n), top plates on the summing nodes.
+- The DAC switches at the right are mirrored about their own axis with the
+  joining gate on it. The two head wires differ in length by about 3 um.
+- Every MOS dummy has its own diffusion with all terminals on one net (vss
+  for NMOS, vdd for PMOS).
+
+The ports are labelled on metal at the cell edge, and sump, sumn, headp and
+headn are labelled in the top cell too, because the extracted netlist is
+flat and the loop benches probe them. `signoff/doorza_int1.toml` holds the
+cell to DRC, LVS and its noise row; in `signoff/doorza.toml` the cell has its
+layout, so the loop benches simulate its extracted netlist.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges by `make crossings`, on the schematic: ss at -40 C and
+1.62 V with resistors and capacitors low, ff at 85 C and 1.62 V with them low
+and high, ff at 85 C and 1.98 V with them high, and ss at -40 C and 1.5 V for
+headroom; the loop at tt and ss_cold with 1 kOhm on each reference pin;
+start-up from supply ramps of 1 us and 1 ms and after a dip to 0.6 V for
+10 us at ss_cold and ff_hot; and the comparator's decision time at 1 mV and
+0.1 mV against Td at ff_hot. Every figure with a limit was met, and no block
+needed mending. `doc/crossings.rst` holds every figure with the command that
+made it.
 
 ## Ports of doorza_modulator
 
@@ -84,7 +149,8 @@ prints.
 
 The reference limit matters because each window draws 3.2 uA through the first
 DAC and 1.3 uA through the second from vrefp and returns it into vrefn. The
-pulse width is the clock's high time, so duty error is gain error.
+common-mode divider draws a further 1.8 to 2.2 uA from vrefp into vrefn at all
+times. The pulse width is the clock's high time, so duty error is gain error.
 
 ## Project
 
@@ -129,18 +195,19 @@ pending list it ends in `SIGNOFF OPEN`.
 
 ## Runs outside CI
 
-`make tone` ran the whole loop at tt (schematic) with a 1 kHz tone at
--6 dBFS (0.4 V differential peak), 64 settling periods and then one tone
-period of 2048 clock periods, in 508 s of ngspice. The bitstream, filtered by
-sinc3 over 64 with its first two words dropped, gave 30 words, to which a
-1 kHz sine was fitted:
+`make tone` ran the whole loop at tt, with the first integrator extracted and
+the other cells as schematics, with a 1 kHz tone at -6 dBFS (0.4 V
+differential peak), 64 settling periods and then one tone period of 2048
+clock periods, in 958 s of ngspice (beside other runs). The bitstream,
+filtered by sinc3 over 64 with its first two words dropped, gave 30 words, to
+which a 1 kHz sine was fitted:
 
 | figure | value |
 |---|---|
 | fitted amplitude (of full scale, input 0.5) | 0.5007 |
 | amplitude error | +0.13 % |
-| offset | -0.001 % FS |
-| rms residual of the 30 words | 0.017 % FS |
+| offset | -0.006 % FS |
+| rms residual of the 30 words | 0.015 % FS |
 
 Thirty words are far too few for a spectrum, so the residual is a check that
 the loop follows a tone, not an SNDR figure. The peak SNDR row belongs to the
