@@ -78,7 +78,7 @@ window is closed. Sign-off runs the mismatch samples of the offset row at tt
 only; the ss_cold and ff_hot offsets are from one
 `signoff sim signoff/doorza.toml offset --corner ss_cold,ff_hot --samples 30`
 run of the same bench on the same sources. The whole CI run took about
-10 minutes on 8 cores.
+6 minutes on 8 cores.
 
 The DC error reads exactly zero because a second-order loop at a DC input of
 half full scale settles into a periodic pattern whose density is exactly 0.5.
