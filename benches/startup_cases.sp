@@ -1,7 +1,7 @@
 Doorza bias start-up from fast and slow supply ramps and after a dip
 * A 1 us ramp, a 1 ms ramp, and a 10 us ramp followed by a dip of the supply
-* to 0.6 V for 10 us. Each reference current is read 30 us after the supply
-* has settled.
+* to 0.6 V for 10 us. Each reference current is read 30 us or more after the
+* supply has settled.
 
 .param ramp=1u dip_at=20u dip_length=1u dip_level={vdd}
 .include benches/startup_body.sp

@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each failure met while building the first transistor-level loop is listed
-with its cause and its fix. Figures are from schematic simulations at the
-corner named.
+Each failure met while building the transistor-level loop and drawing its
+first integrator is listed with its cause and its fix. Figures are from
+schematic simulations at the corner named, except where a note says that a
+figure is extracted.
 
 OTA
 ---
@@ -99,6 +100,13 @@ Benches
 - A loop-gain phase unwrapped from 1 Hz can carry a whole turn. With the Miller
   capacitors at a quarter of their value the CMFB margin read 386 deg. Both
   margins are now wrapped into -180 to 180 deg.
+- The loop bench first read the vrefp pin current (the reference current that
+  is not the DAC's) as its mean while the DAC window was closed. The zero-volt
+  sense source joins the 10 nF bypass capacitor to the pin's own capacitance,
+  and the trapezoidal rule rang there by about 100 uA from step to step, so
+  the mean read 2.0 to 2.4 uA at tt depending on the bench. The figure is now
+  taken in the operating point at the start of the run, where the window is
+  closed, and reads 2.00 uA at tt in both loop benches (CI sign-off run).
 
 Drawn first integrator
 ----------------------
@@ -110,7 +118,8 @@ Drawn first integrator
   ngspice. The OTA's nulling and sense resistors take the fixed-width names
   of the widths that they already had. The wider strips add capacitance on
   the summing nodes, and the first integrator's loop bandwidth at tt on the
-  schematic moved from 6.62 to 6.58 MHz.
+  schematic moved from 6.62 MHz (sign-off run of the first loop) to 6.58 MHz
+  (CI sign-off run of the drawn integrator).
 - The MIM spacing rule to other metal3 (capm.11) leaves room to reach a
   bottom plate only on the side where the plate extends past the MIM, so the
   bottom plates of C1 are joined in the channels on their right-hand side,
@@ -130,9 +139,12 @@ Drawn first integrator
   the cell with the second integrator's input resistors and biases it with a
   bench current of 3.4 uA (the bias block's output at ss_cold) and a bench
   vcm. It then leaves out the noise of the bias block and of the second
-  integrator. At ss_cold it reads 24.0 uVrms on the schematic and 23.6 uVrms
-  extracted, against 30.5 uVrms for the schematic bench of the models
-  configuration, which keeps both. With the second integrator put back and
-  the bench bias kept, the schematic reads 26.0 uVrms, so the bias block
-  accounts for most of the difference. The models configuration's noise row
-  therefore stays the one that covers the whole chain.
+  integrator. At ss_cold it reads 24.0 uVrms on the schematic
+  (``signoff sim signoff/doorza_int1.toml noise --corner ss_cold
+  --schematic``) and 23.6 uVrms extracted (CI sign-off run), against
+  30.5 uVrms for the schematic bench of the models configuration (same CI
+  run), which keeps both. A scratch copy of the bench with the second
+  integrator put back and the bench bias kept, run once on the schematic at
+  ss_cold and not committed, read 26.0 uVrms, so the bias block accounts for
+  most of the difference. The models configuration's noise row therefore
+  stays the one that covers the whole chain.

@@ -118,9 +118,10 @@ from the kit's device generators with explicit wiring: 292 x 171 um
 - Every MOS dummy has its own diffusion with all terminals on one net (vss
   for NMOS, vdd for PMOS).
 
-The ports are labelled on metal at the cell edge, and sump, sumn, headp and
-headn are labelled in the top cell too, because the extracted netlist is
-flat and the loop benches probe them. `signoff/doorza_int1.toml` holds the
+Every port is labelled on metal in the top cell, most of them at the cell
+edge. sump and sumn are labelled on their summing tracks inside the cell, and
+the inner nets headp and headn are labelled too, because the extracted
+netlist is flat and the loop benches probe them. `signoff/doorza_int1.toml` holds the
 cell to DRC, LVS and its noise row; in `signoff/doorza.toml` the cell has its
 layout, so the loop benches simulate its extracted netlist.
 
