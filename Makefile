@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/doorza.toml
 
-.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot crossings pending clean
+.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot model-plot dc-transfer overload plot-loop-gain crossings pending clean
 
 all: loop
 
@@ -69,6 +69,20 @@ layout-plot: $(LAYOUT_GDS)
 
 crossings: netlists
 	tclsh scripts/crossings.tcl
+
+# Datasheet runs of the extracted loop, and the first integrator's loop gain
+dc-transfer: netlists layout
+	tclsh scripts/dc_transfer.tcl
+
+overload: netlists layout
+	tclsh scripts/overload.tcl
+
+plot-loop-gain: netlists
+	tclsh scripts/plot_loop_gain.tcl
+
+# The model bench at the three corners, then its sweep and spectrum plots
+model-plot: netlists layout
+	tclsh scripts/plot_model.tcl
 
 clean:
 	rm -rf build

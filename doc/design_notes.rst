@@ -148,3 +148,56 @@ Drawn first integrator
   ss_cold and not committed, read 26.0 uVrms, so the bias block accounts for
   most of the difference. The models configuration's noise row therefore
   stays the one that covers the whole chain.
+
+Model
+-----
+
+- The first model ran in Icarus and took 23 s for 2^16 periods with every
+  impairment, which puts the model bench near 9 minutes a corner. The same
+  sources built by Verilator take 0.25 s a run after a 9 s build, and gave
+  the same 65,536 bits as Icarus for a run without seeded noise or jitter.
+  The model and agreement benches use Verilator.
+- The testbench first read V1 and V2 at each rising edge before the model had
+  advanced its states to that time, so every state lagged by the closed half
+  period. The known-answer test of the integrator steps found it. The
+  model's read functions now advance the states first.
+- The first density correction had the wrong sign. The known-answer test of
+  the model's DC density (corrected density within 1/N of the input) caught
+  it.
+- The DAC levels were first read as the voltage across the DAC resistors,
+  which carries the summing nodes' error. They came out at -0.790 V and
+  +0.773 V at tt, and the model's DC transfer showed a 2.9 % gain error and a
+  1.1 % FS offset, against 0.56 % and 0.00 % on the transistors (DC transfer
+  run). The model makes the summing nodes' error itself from the OTA's
+  bandwidth, so the levels are now the head voltages, at -0.798 V and
+  +0.798 V, and the model's gain error at tt is 0.66 % (model bench at tt).
+- The comparator, given a slow ramp at its input, decides with a memory of
+  its last decisions near its trip point: at ff_hot its decisions were mixed
+  over +-4 mV. The ramp of the model's edge run was widened to +-20 mV, and
+  the trip point is taken from the count of 0 decisions. In the loop the
+  comparator's error is shaped twice and V2 moves by tens of millivolts a
+  period.
+- Doubling the edge asymmetry about the mean of the two edges gave a
+  negative rising edge at tt (0.42 ns against 1.58 ns). The slower edge now
+  grows by the difference.
+- A jitter or asymmetry loss taken near one amplitude wandered by about a
+  decibel with the loop's patterns (-0.09 dB of jitter loss at tt in the first
+  run). Each impairment now gets the whole sweep with the same seeds, its loss
+  is the difference of the two peaks, and the mean difference over the sweep
+  is printed beside it.
+- The sweep first stopped at -2 dBFS, where ss_cold was still rising. It now
+  reaches -1 dBFS.
+- The model first took R1/Rd1 and R2/Rd2 as the ratios of their unit counts,
+  so a slip in a DAC resistor could not have reached it. It now fits each
+  integrator's 1/(R C) and DAC ratio from the steps of its output over the
+  periods of the loop run. At tt the fit gives 2.001 and 0.744 (model bench
+  at tt).
+- Two slips were tried as the model's planted fault before the one that is
+  kept. A bias copy for the first OTA at a quarter of its width (loop
+  bandwidth 1.5 to 1.9 MHz) left the model's peak SNDR at 72 dB, because the
+  loop tolerates one slow integrator. A tail device at a tenth of its width
+  stopped the first OTA, so the ota1 bench's measure failed instead of a
+  figure moving. The second DAC's resistors at twice their length halve the
+  second feedback coefficient, and the peak SNDR falls to 59, 64 and 53 dB
+  at tt, ss_cold and ff_hot (``signoff sim`` of the model bench on a patched
+  copy).

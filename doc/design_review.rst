@@ -5,8 +5,7 @@ The plan was reviewed before any design work by reading and arithmetic, with a
 behavioural run of the loop's state equations and, for R8 and R9, an ngspice
 operating point of single kit devices. A second reading of the plan and the
 specification added S1 and S2. Each finding that held is listed with its fix
-and with the bench or run that covers it. "Later" marks a part that is not
-built yet; such parts stand on the pending list (``signoff/pending``).
+and with the bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +41,8 @@ built yet; such parts stand on the pending list (``signoff/pending``).
      - k1 = 0.3 and k2 = 0.1, with C1 = 6.51 pF, C2 = 6.25 pF, R2 = 234.4 kOhm
        and Rd2 = 312.5 kOhm. The DAC resistors sit in their integrators.
      - ``loop`` bench prints the largest excursion of each integrator output
-       (``v1_peak_v``, ``v2_peak_v``); the model's clipping is later
+       (``v1_peak_v``, ``v2_peak_v``); the ``model`` bench clips each
+       integrator at the swing of its DC sweep (``clip1_v``, ``clip2_v``)
    * - R4
      - gm/Cc follows 1/(RC), so a 5 MHz design reads below 4 MHz at ss_cold.
      - medium
@@ -59,7 +59,7 @@ built yet; such parts stand on the pending list (``signoff/pending``).
      - medium
      - Agreement is taken at +-0.4 V over the loop's 50 + 200 cycles, each
        density corrected by the first integrator's change of state.
-     - later (agreement bench)
+     - ``agree`` bench, row ``agreement``
    * - R7
      - An input pair sized for flicker alone gives 15.8 mV of 3-sigma offset.
      - medium
@@ -95,8 +95,8 @@ built yet; such parts stand on the pending list (``signoff/pending``).
        against the 1 dB stretch row.
      - medium
      - None. It is the known price of a return-to-zero pulse, and the stretch
-       row will be printed unmet with its figure.
-     - later (model)
+       row is printed unmet with its figure.
+     - ``model`` bench, stretch row ``jitter``
    * - R12
      - A Td of 8 ns doubles at ss_cold, giving about 22 ns of loop delay.
      - medium
@@ -120,7 +120,7 @@ built yet; such parts stand on the pending list (``signoff/pending``).
      - The length of the model's record was ambiguous.
      - low
      - The model's spectrum takes 2^16 clock periods of bitstream an amplitude.
-     - later (model)
+     - ``model`` bench
    * - S1
      - The drawn first integrator has no configuration that holds it to DRC
        and LVS, so a layout with a spacing error or an extra resistor strip
@@ -183,7 +183,8 @@ run on a clean clone. These findings followed.
      - Nine DC inputs from -0.7 V to +0.7 V over 50 + 600 cycles at tt and
        ss_cold, each density corrected by the first integrator's change of
        state.
-     - later (DC transfer run of the datasheet)
+     - DC transfer run (``make dc-transfer``, recorded in the DC transfer
+       record and the datasheet)
    * - V4
      - Start-up was shown only for a 10 us ramp from 0 V.
      - low
@@ -196,10 +197,11 @@ run on a clean clone. These findings followed.
      - medium
      - +1.0 V for 100 cycles, then +0.4 V at tt, counting the cycles until the
        density is back within 2 percent of full scale.
-     - later (overload run of the datasheet)
+     - overload run (``make overload``, recorded in the overload record and
+       the datasheet)
 
-Review of the plan for the drawn integrator
--------------------------------------------
+Review of the plan for the drawn integrator, the model and the decimator
+------------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +212,18 @@ Review of the plan for the drawn integrator
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - L1
+     - A fixed-step model in Icarus takes about 2.7 us a step, so 2^16
+       periods at Ts/256 take minutes an amplitude, and a fixed step rounds a
+       100 ps jitter to nothing or to a whole step.
+     - high
+     - The model advances its states exactly from event to event (clock,
+       window and DAC edges) at real-valued times, with a closed-form update
+       of each mode between events, and runs under Verilator.
+     - ``model`` bench time (about 2 minutes a corner); the model's
+       known-answer tests in ``test_model.tcl`` (integrator steps against
+       the equations, DC density within 1/N, tone amplitude, white jitter
+       floor against theory within 1 dB)
    * - L2
      - The extracted netlist is flat, so the loop bench's probe of the heads
        through the integrator's inner level no longer exists and every loop
@@ -228,3 +242,19 @@ Review of the plan for the drawn integrator
        (vss for NMOS, vdd for PMOS in the vdd well), and both ends of each
        dummy strip are on vss.
      - LVS of the drawn cell
+   * - L3
+     - A command bench that includes the first integrator's SPICE file before
+       ``$SIGNOFF_NETLIST`` keeps the schematic, with only a warning.
+     - medium
+     - Every command deck starts with ``$SIGNOFF_HEADER`` and
+       ``$SIGNOFF_NETLIST``. The project's copy of a cell that the netlist
+       holds is left out, and any redefinition warning fails the run.
+     - ``model`` and ``agree`` benches (``scripts/command_deck.tcl``)
+   * - L4
+     - With the bit taken as +-1, a sinc3 by 64 spans +-2^18, so a signed
+       19-bit word wraps at positive full scale.
+     - medium
+     - The word is the filtered 0/1 stream less 2^17. The decimator bench
+       adds all-ones, all-zeros and overload streams against a wide-integer
+       reference.
+     - ``decimator`` bench; its planted fault of 18-bit sums is caught
