@@ -1,0 +1,469 @@
+Doorza datasheet
+================
+
+Doorza is a second-order continuous-time delta-sigma modulator for SKY130
+with a single-bit quantizer and a return-to-zero resistor DAC, and a sinc3
+decimator by 64 that turns its bitstream into 19-bit words. It converts a
+16 kHz band at an oversampling ratio of 64, clocked at 2.048 MHz, with a full
+scale of +-0.8 V differential set by the reference pins. Each feedback pulse
+lasts the clock's high time and returns to zero while the comparator resets,
+so every pulse carries one rising and one falling edge and the pulse charge
+does not depend on the comparator.
+
+The modulator is an analog macro of five blocks: two active-RC integrators
+with fully differential two-stage Miller OTAs, a StrongARM comparator with an
+SR latch, the return-to-zero logic with its delayed window, and a
+beta-multiplier bias. The first integrator is drawn and extracted. The
+decimator is synthesisable SystemVerilog and has been placed and routed on
+sky130hd.
+
+Block diagram
+-------------
+
+::
+
+                 R1    C1                 R2    C2
+  vinp, vinn ---/\/\--+--||--+    x1  ---/\/\--+--||--+   x2   +------------+
+                      |      |                 |      |  ----> | comparator |--- q, qb
+                Rd1 /\/\  OTA1 --------+  Rd2 /\/\  OTA2       +------------+     |
+                      |                |        |                    ^ ck         v
+                  DAC1 heads           |    DAC2 heads               |     +-------------+
+                      ^                |        ^                    +-----|  RZ logic   |<-- clk
+                      +---- up, dn, join (break-before-make) --------------|  Td window  |--> dout
+                                                                           +-------------+
+                                                                                  |
+  bias: beta multiplier with start-up -> ibias1, ibias2                           v
+  vcm = (vrefp + vrefn) / 2                                     doorza_sinc3 -> word, valid
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cell
+     - Direction
+     - Description
+   * - vinp, vinn
+     - doorza_modulator
+     - in
+     - analog input, +-0.8 V differential full scale, common mode 0.9 V
+   * - clk
+     - doorza_modulator
+     - in
+     - 2.048 MHz clock, 0 to vdd
+   * - vrefp, vrefn
+     - doorza_modulator
+     - in
+     - references, 1.3 V and 0.5 V
+   * - dout
+     - doorza_modulator
+     - out
+     - NRZ bit, 1 for a positive input, valid from Td after the rising clock
+       edge to the next rising edge
+   * - vdd, vss
+     - doorza_modulator
+     - supply
+     - 1.62 to 1.98 V
+   * - clk
+     - doorza_sinc3
+     - in
+     - the modulator's clock
+   * - rst_n
+     - doorza_sinc3
+     - in
+     - synchronous reset, active low
+   * - bit_in
+     - doorza_sinc3
+     - in
+     - dout of the modulator
+   * - word[18:0]
+     - doorza_sinc3
+     - out
+     - signed word, the filtered 0/1 stream less 2^17, from -131,072 to
+       +131,072
+   * - valid
+     - doorza_sinc3
+     - out
+     - high for one clock with each new word, at 32 kS/s
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - clock frequency
+     -
+     - 2.048
+     -
+     - MHz
+   * - clock duty (the pulse width is the clock's high time, so duty error is
+       gain error)
+     - 49.5
+     - 50
+     - 50.5
+     - %
+   * - vrefp
+     -
+     - 1.3
+     -
+     - V
+   * - vrefn
+     -
+     - 0.5
+     -
+     - V
+   * - reference source resistance, each pin, with a bypass capacitor of
+       10 nF or more
+     -
+     -
+     - 100
+     - Ohm
+   * - input common mode
+     -
+     - 0.9
+     -
+     - V
+
+Electrical characteristics
+--------------------------
+
+The three columns are the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors
+and capacitors low), each with vrefp = 1.3 V and vrefn = 0.5 V through 100 Ohm.
+Min and max are over those corners and typ is tt. The source is one of:
+
+- model: the real-number model (``model/doorza_modulator.sv``), with every
+  parameter from the block simulations that the model bench runs at that
+  corner, the first integrator extracted;
+- extracted: the transistor loop with the first integrator drawn and
+  extracted (capacitance only) and the other cells as schematics;
+- schematic: xschem netlists of the leaf cells with junction areas and the
+  integrators' open cores with estimated wire loads;
+- RTL and layout: the decimator in Icarus, and its routed layout timed by
+  OpenSTA.
+
+The run column names what made the figure. "CI" is the whole ``signoff run``
+of ``signoff/doorza.toml`` that ``.ci/run`` made on a clean clone of the
+sources of this datasheet (its ``spec/values.csv`` and bench logs). Figures
+from runs outside CI name their make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 10 10 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+     - Run
+   * - peak SNDR in the 16 kHz band, 968.75 Hz tone, 2^16 periods (dB)
+     - 69.39
+     - 70.67
+     - 72.55
+     - 66 min
+     - model
+     - CI, ``model``
+   * - input amplitude at that peak (dBFS)
+     - -7
+     - -1
+     - -1
+     -
+     - model
+     - CI, ``model``
+   * - SNDR loss with 100 ps rms on each window edge (dB)
+     - 0.86
+     - 0.86
+     - 1.69
+     - 1 max, stretch, unmet
+     - model
+     - CI, ``model``
+   * - SNDR loss with the DAC's edge asymmetry doubled (dB)
+     - -0.45
+     - -0.45
+     - -0.01
+     - 1 max, stretch
+     - model
+     - CI, ``model``
+   * - model against transistors, corrected density at +-0.4 V (% FS)
+     - 0.024
+     - 0.027
+     - 0.067
+     - 1 max
+     - model and extracted
+     - CI, ``agree``
+   * - DC error at +-0.4 V, 50 + 200 cycles (% FS)
+     - 0
+     - 0
+     - 0
+     - 2 max
+     - extracted
+     - CI, ``loop``
+   * - DC error at +-0.4 V with a 49.5 % clock duty (% FS)
+     - 1
+     - 1
+     - 1
+     - 2 max
+     - extracted
+     - CI, ``loop_duty``
+   * - DC gain error, fit over -0.7 V to +0.7 V (%), tt and ss_cold
+     - +0.559
+     - +0.559
+     - +0.598
+     -
+     - extracted
+     - ``make dc-transfer``
+   * - DC offset, same fit (% FS), tt and ss_cold
+     - -0.0014
+     - -0.0001
+     - -0.0001
+     -
+     - extracted
+     - ``make dc-transfer``
+   * - largest DC transfer error against the input (% FS), tt and ss_cold
+     - 0.450
+     - 0.450
+     - 0.567
+     -
+     - extracted
+     - ``make dc-transfer``
+   * - DC gain error, same inputs and fit (%)
+     - +0.500
+     - +0.661
+     - +0.661
+     -
+     - model
+     - CI, ``model``
+   * - overload recovery after 100 cycles at +1.0 V, back to +0.4 V (cycles),
+       tt only
+     -
+     - 26
+     -
+     -
+     - extracted
+     - ``make overload``
+   * - excess loop delay, clock edge to DAC current, worst cycle (ns)
+     - 5.29
+     - 7.13
+     - 11.18
+     - 24 max
+     - extracted
+     - CI, ``loop``
+   * - supply current, the DAC's reference current excluded (uA)
+     - 62.2
+     - 88.1
+     - 123.2
+     - 160 max at tt
+     - extracted
+     - CI, ``loop``
+   * - reference current into vrefp, mean at +-0.4 V (uA)
+     - 4.03
+     - 4.43
+     - 4.99
+     -
+     - extracted
+     - CI, ``loop`` records
+   * - of which the common-mode divider, DAC idle (uA)
+     - 1.82
+     - 2.00
+     - 2.24
+     -
+     - extracted
+     - CI, ``loop``
+   * - differential input resistance, 2 R1 (kOhm)
+     - 448
+     - 505
+     - 555
+     -
+     - schematic
+     - CI, ``model``
+   * - input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms)
+     - 25.7
+     - 25.7
+     - 30.5
+     - 60 max
+     - schematic
+     - CI, ``noise``
+   * - input offset, mean +- 3 sigma, 30 mismatch samples, larger side (mV),
+       tt only in CI
+     -
+     - 6.14
+     -
+     - 12 max
+     - schematic
+     - CI, ``offset``
+   * - first integrator loop unity-gain frequency (MHz)
+     - 5.37
+     - 6.58
+     - 8.20
+     - 4 min
+     - schematic
+     - CI, ``ota1``
+   * - first integrator phase margin (deg)
+     - 86.9
+     - 90.2
+     - 93.8
+     - 55 min
+     - schematic
+     - CI, ``ota1``
+   * - first OTA gain at 10 Hz with its load (dB)
+     - 70.6
+     - 72.2
+     - 72.2
+     - 60 min
+     - schematic
+     - CI, ``ota1``
+   * - second integrator loop unity-gain frequency (MHz)
+     - 5.65
+     - 6.93
+     - 8.62
+     - 4 min
+     - schematic
+     - CI, ``ota2``
+   * - bias current after a supply ramp from 0 V (uA)
+     - 3.42
+     - 4.98
+     - 7.04
+     - 1 min
+     - schematic
+     - CI, ``startup``
+   * - decimator testbench failures (count)
+     -
+     - 0
+     -
+     - 0 max
+     - RTL
+     - CI, ``decimator``
+   * - decimator outputs unknown after reset (count)
+     -
+     - 0
+     -
+     - 0 max
+     - RTL
+     - CI, ``decimator``
+   * - decimator route violations (count)
+     -
+     - 0
+     -
+     - 0 max
+     - layout
+     - CI, ``flow``
+   * - decimator worst setup slack, slow and fast Liberty, 5 % derate (ns)
+     - 386.77
+     -
+     - 387.70
+     - 0 min
+     - layout
+     - CI, ``flow``
+   * - decimator worst hold slack, slow and fast Liberty, 5 % derate (ns)
+     - 0.152
+     -
+     - 0.580
+     - 0 min
+     - layout
+     - CI, ``flow``
+
+Notes on the table:
+
+- The peak SNDR is the largest SNDR of a sweep from -12 to -1 dBFS. At
+  ff_hot, where the loop's integrator gain is 1.28 times the typical one, the
+  SNDR falls to 65 to 66 dB above -3 dBFS, so inputs there should stay below
+  about -4 dBFS for 66 dB. The jitter row is unmet, as expected for a
+  return-to-zero pulse, whose two edges both jitter. An asymmetry loss below
+  zero means no loss that the SNDR's spread of about a decibel from one
+  amplitude to the next can show.
+- At +-0.4 V the loop settles into a periodic pattern and the DC row reads
+  exactly 0. The DC transfer run shows the gain error that the row cannot
+  see: +0.56 % at tt and +0.60 % at ss_cold on the transistors, against
+  +0.66 % and +0.62 % on the model. The DAC's heads swing 0.798 V rather
+  than 0.8 V and the pulse is a little shorter than half a period (the
+  model bench's ``dac1_one_v`` and its edge figures).
+- The DC transfer run corrects each density by the first integrator's change
+  of state over the counted window, as the agreement bench does. Its record
+  (``doc/dc_transfer.rst``) holds every input and corner.
+- Overload recovery counts cycles until every 128-cycle window from that
+  cycle on reads within 2 % FS of the input. Shorter windows never stay
+  inside that band, because the recovered loop moves between patterns one
+  bit apart. Every integrator output is back within 0.5 V of 0.9 V after
+  22 cycles. Both integrators go from rail to rail during the overload. The
+  record is ``doc/overload.rst``.
+- The reference current into vrefp is the mean of the pin current over the
+  200 counted cycles of both loop copies, read from the loop bench's records
+  of the CI run. The pins feed only the DAC heads and the common-mode
+  divider, both of which return their current into vrefn, so the same
+  current leaves by vrefn. While a window is open the first DAC draws about
+  3.2 uA and the second 1.3 uA.
+- The input resistance is read at 100 kHz at the input pins of the first
+  integrator's open core. R1 moves with the kit's resistor corner.
+- The offset's mismatch samples run at tt in CI. A separate
+  ``signoff sim signoff/doorza.toml offset --corner ss_cold,ff_hot --samples 30``
+  run gave 6.52 mV at ss_cold and 5.94 mV at ff_hot.
+- The decimator's slow Liberty is ss_n40C_1v60 and its fast Liberty
+  ff_n40C_1v95, with maximum and minimum RC. It is clocked at 2.048 MHz, so
+  its setup slack is nearly the whole period.
+
+Decimator
+---------
+
+doorza_sinc3 has three integrators at the bit rate and three combs at the
+word rate, all 19 bits wide with wraparound arithmetic. The gain is
+64^3 = 2^18, so the filtered 0/1 stream spans 0 to 262,144, and the word is
+that sum less 2^17. A stream of all ones reads +131,072 and one of all zeros
+-131,072. Every register has the synchronous reset. valid goes high for one
+clock every 64 clocks, and the newest bit in a word is the one taken 132
+clocks before its strobe. The signal droop at f is
+``|sin(64 pi f / fs) / (64 sin(pi f / fs))|^3``, 0.9952 at 1 kHz and 0.3087 at
+15 kHz.
+
+The stock flow on sky130hd placed 1,418 cells (197 flip-flops) on
+12,472 um2 of core at 45 % utilisation (``SIGNOFF_DIR=build/work/flow/run
+tclsh flow/doorza_sinc3.tcl``, run outside CI with the same script as CI).
+
+Curves
+------
+
+The model's SNDR against input amplitude at each corner and its spectrum at
+the peak amplitude at ff_hot, the worst corner, were drawn by
+``make model-plot``, which reran the model bench at the three corners and
+gave the same figures as CI.
+
+.. image:: model_sndr.png
+
+.. image:: model_spectrum.png
+
+The first integrator's loop gain at tt (``make plot-loop-gain``, the ota1
+bench's circuit on the schematic). The loop crosses 0 dB at 6.58 MHz with a
+phase margin of 90.2 deg. Above 30 MHz the measured gain rises again to about
++10 dB through the capacitive path past the opened gate, with its phase
+between +70 and 0 deg, far from -180 deg.
+
+.. image:: ota1_loop_gain.png
+
+The first DAC's differential resistor current over four periods of the tone
+run at tt with the first integrator extracted (``make tone`` and
+``make plot``). Each pulse returns to zero while the clock is low.
+
+.. image:: dac_current.png
+
+The drawn first integrator, 292 x 171 um (``make layout-plot``).
+
+.. image:: doorza_int1_layout.png

@@ -42,9 +42,11 @@ simulated:
   (capacitance only) and the other cells as schematics;
 - schematic: xschem netlists of the leaf cells with junction areas, the
   integrators' open cores with estimated wire loads;
-- cell, extracted: the drawn first integrator alone, extracted.
-
-No figure comes from the model, which does not exist yet.
+- cell, extracted: the drawn first integrator alone, extracted;
+- model: the real-number model, with every parameter from block simulations
+  that its bench runs at the same corner, the first integrator extracted;
+- RTL, layout: the decimator in Icarus, and its routed layout timed at the
+  kit's slow and fast Liberty corners.
 
 | figure | bench | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -67,6 +69,16 @@ No figure comes from the model, which does not exist yet.
 | the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 23.6 | 27.7 | 60 |
 | input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.14 | 6.52 | 5.94 | 12 |
 | area of the drawn first integrator (um2) | lvs | cell, extracted | 49,903 | | | budget 100,000 |
+| peak SNDR in the 16 kHz band (dB) | model | model | 70.67 | 72.55 | 69.39 | 66 |
+| SNDR loss with 100 ps rms jitter (dB), stretch, unmet | model | model | 0.86 | 1.69 | 1.21 | 1 |
+| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | -0.45 | -0.22 | -0.01 | 1 |
+| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.027 | 0.067 | 0.024 | 1 |
+| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.661 | 0.618 | 0.500 | |
+| decimator testbench failures | decimator | RTL | 0 | | | 0 |
+| decimator outputs unknown after reset | decimator | RTL | 0 | | | 0 |
+| decimator route violations | flow | layout | 0 | | | 0 |
+| decimator setup slack, slow / fast Liberty (ns) | flow | layout | 386.77 / 387.70 | | | 0 |
+| decimator hold slack, slow / fast Liberty (ns) | flow | layout | 0.580 / 0.152 | | | 0 |
 
 The drawn first integrator has zero DRC errors in KLayout's and Magic's full
 rules and matches its schematic in LVS. With it extracted in the loop, the
@@ -77,8 +89,9 @@ read in the operating point at the start of the loop run, where the DAC
 window is closed. Sign-off runs the mismatch samples of the offset row at tt
 only; the ss_cold and ff_hot offsets are from one
 `signoff sim signoff/doorza.toml offset --corner ss_cold,ff_hot --samples 30`
-run of the same bench on the same sources. The whole CI run took about
-6 minutes on 8 cores.
+run of the same bench on the same sources. Both configurations end in
+`SIGNOFF PASS`, with all four planted faults caught. The whole CI run took
+about 12 minutes on 8 cores.
 
 The DC error reads exactly zero because a second-order loop at a DC input of
 half full scale settles into a periodic pattern whose density is exactly 0.5.
@@ -89,9 +102,91 @@ leaves out the noise of the bias block and of the second integrator, which
 the schematic row carries, so the schematic row is the one for the whole
 chain.
 
-The peak SNDR row, the agreement between model and transistors, the two
-stretch rows, the decimator and its flow, and the datasheet are not built
-yet. They stand on the pending list (`signoff/pending`), which CI prints.
+The jitter stretch row is unmet, as the plan expected for a return-to-zero
+pulse, whose two edges both jitter. It gates nothing and stands on the
+pending list (`signoff/pending`), which CI prints. An asymmetry loss below
+zero means no loss that the SNDR's spread of about a decibel from one
+amplitude to the next can show. The datasheet (`doc/datasheet.rst`) gives
+every figure with its minimum, typical and maximum, and the DC transfer and
+overload runs.
+
+## Model
+
+`model/doorza_modulator.sv` is a real-number SystemVerilog model of the loop.
+Its four states are each integrator's ideal output and its output after the
+OTA's closed-loop pole, and it holds them exactly from event to event (clock
+edges, window edges, the ends of the DAC's ramps) at real-valued times. The
+system is lower triangular, so each interval is a closed-form update of its
+four modes with the input and the DAC pulse as straight lines. The model
+adds each integrator's 1/(R C) and DAC ratio, the OTAs' gain and bandwidth,
+each integrator's clipping, the window delays and the DAC's rising and
+falling edges, the comparator's offset, the input-referred noise as seeded
+samples and, when asked, a seeded jitter on each window edge.
+
+The `model` bench (`scripts/model.tcl`) takes every parameter from decks that
+it runs at its own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`:
+
+| parameter | deck |
+|---|---|
+| OTA gain and loop bandwidth | the `ota1` and `ota2` benches |
+| input-referred noise | the `noise` bench |
+| clipping, input resistance | `benches/model_integrators.sp` (DC sweep, AC at 100 kHz) |
+| 1/(R C) and DAC ratio of each integrator, DAC levels, window delays and edges | `benches/model_edges.sp`, 40 periods of the loop at +0.4 V with the first integrator extracted, fitted period by period |
+| comparator offset | the same deck, a lone comparator on a +-20 mV ramp |
+
+It then builds the model with Verilator and sweeps a 968.75 Hz tone from -12
+to -1 dBFS over 2^16 periods each, with the SNDR from tcllib's FFT and a
+Blackman-Harris window, once as it is, once with 100 ps rms on each window
+edge and once with the slower DAC edge grown by the difference of the two.
+It also runs the nine DC inputs of the DC transfer run. A corner takes about
+2 minutes. Each command deck puts the netlist first, leaves out the
+project's copy of any cell that the netlist holds, and fails on a subcircuit
+redefinition. The `agree` bench runs the loop bench's two copies at
++-0.4 V and the model over the same 50 + 200 periods, and compares the
+densities corrected by the first integrator's change of state.
+
+![Model SNDR against amplitude](doc/model_sndr.png)
+
+![Model spectrum at ff_hot](doc/model_spectrum.png)
+
+## Decimator
+
+`rtl/doorza_sinc3.sv` is a sinc3 decimator by 64 with wraparound 19-bit
+arithmetic and a synchronous active-low reset. Its word is the filtered 0/1
+stream less 2^17, from -131,072 to +131,072, and `valid` is high for one
+clock with each word.
+
+| port | direction | description |
+|---|---|---|
+| clk | in | bit clock, 2.048 MHz |
+| rst_n | in | synchronous reset, active low |
+| bit_in | in | dout of the modulator |
+| word[18:0] | out | signed word at 32 kS/s |
+| valid | out | high for one clock with each new word |
+
+The `decimator` bench (`scripts/decimator.tcl`) has the model write a 1 kHz
+tone at 0.4 V, a 15 kHz tone at 0.04 V and +1.0 V of overload at its own run
+time, adds all-ones and all-zeros streams, and runs the self-checking
+testbench `verif/doorza_sinc3_tb.sv` in Icarus. It checks every word against
+a wide-integer sinc3 convolution in the testbench, and each tone's amplitude
+against the input times the filter's droop within 1 %. The reset test
+`verif/doorza_sinc3_reset_tb.sv` counts outputs still unknown after reset.
+The `flow` bench (`flow/doorza_sinc3.tcl`) runs the kit's stock OpenROAD flow
+on sky130hd with CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95) and a
+5 % derate, and times the routed layout one corner at a time.
+
+## Runs of the extracted loop for the datasheet
+
+`make dc-transfer` runs nine DC inputs from -0.7 V to +0.7 V over 50 + 600
+cycles at tt and ss_cold, one copy a run, and corrects each density by the
+first integrator's change of state. The gain error is +0.559 % at tt and
++0.598 % at ss_cold, the offset under 0.002 % FS, and the largest error
+against the input 0.45 and 0.57 % FS (`doc/dc_transfer.rst`, 18 minutes with
+four runs side by side). The model's gain error on the same inputs is
++0.661 % and +0.618 % (CI run). `make overload` drives +1.0 V (1.25 of full
+scale) for 100 cycles and then +0.4 V at tt. Every 128-cycle window reads
+within 2 % FS of 0.5 from 26 cycles after the step on, and every integrator
+output is back within 0.5 V of 0.9 V after 22 cycles (`doc/overload.rst`).
 
 ## Drawn first integrator
 
@@ -160,12 +255,17 @@ times. The pulse width is the clock's high time, so duty error is gain error.
 | cells | xschem leaf cells (doorza_ota, doorza_comparator, doorza_rz_logic, doorza_dac, doorza_bias), drawn by hand and the sources of their netlists |
 | spice | integrators and modulator as SPICE subcircuits; doorza_int1 is the drawn cell's LVS schematic, doorza_int1_core its open form for the block benches |
 | layout | the Magic script that draws doorza_int1 and the script of its picture |
+| model | the real-number model of the modulator and its testbench |
+| rtl | the sinc3 decimator |
+| verif | the decimator's self-checking testbench and its reset test |
+| flow | the decimator's OpenROAD flow script, its settings and constraints |
+| datasheet | the configuration of the datasheet runs, read only by `signoff sim` |
 | benches | ngspice testbenches and the pieces they share |
 | crossings | the configuration of the crossing runs, read only by `signoff sim` |
-| scripts | the loop bench's figures, the crossing runs, the probe-name check, the tone run and the DAC plot (Tcl) |
+| scripts | the loop bench's figures, the model, agreement and decimator benches, the datasheet runs, the crossing runs, the probe-name check, the tone run and the plots (Tcl) |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | unit tests of the project's own measurements, test cases and the planted faults |
-| doc | design review, design notes, the crossings record and plots |
+| doc | datasheet, design review, design notes, the crossings, DC transfer and overload records, and plots |
 
 Netlists are made from the schematics by xschem, the GDS from the layout
 script by Magic, and the extracted netlist by `signoff extract`. None of them
@@ -174,11 +274,12 @@ is committed.
 ## Tools
 
 The project needs ngspice 45, xschem and Magic with the SKY130 kit under
-`PDK_ROOT`, Tcl 8.6, KLayout's Python module under `PYTHON_EXE` (layout
-picture only) and gnuplot (plots only). Sign-off is the machine's `signoff`
+`PDK_ROOT`, Icarus Verilog and Verilator, Yosys and OpenROAD with its
+flow scripts under `FLOW_HOME`, Tcl 8.6 with tcllib, KLayout's Python
+module under `PYTHON_EXE` (layout picture only) and gnuplot (plots only). Sign-off is the machine's `signoff`
 command, which runs KLayout, Magic and Netgen for DRC, LVS and extraction.
-Only a last line of `SIGNOFF PASS` is signed off. While rows stand on the
-pending list it ends in `SIGNOFF OPEN`.
+Only a last line of `SIGNOFF PASS` is signed off. A configuration whose
+failures all stand on the pending list ends in `SIGNOFF OPEN`.
 
 ## Commands
 
@@ -192,6 +293,10 @@ pending list it ends in `SIGNOFF OPEN`.
 | `make tone` | the loop at tt with the extracted first integrator and a 1 kHz tone at -6 dBFS over one tone period, filtered by sinc3 over 64 and fitted to a sine (outside CI) |
 | `make plot` | `doc/dac_current.png` from the tone run |
 | `make layout-plot` | `doc/doorza_int1_layout.png` from the GDS |
+| `make model-plot` | the model bench at the three corners, then `doc/model_sndr.png` and `doc/model_spectrum.png` |
+| `make dc-transfer` | the DC transfer run of the extracted loop, written to `doc/dc_transfer.rst` (outside CI) |
+| `make overload` | the overload recovery run of the extracted loop, written to `doc/overload.rst` (outside CI) |
+| `make plot-loop-gain` | `doc/ota1_loop_gain.png` from the ota1 bench's circuit at tt |
 | `make pending` | prints the pending list |
 
 ## Runs outside CI
