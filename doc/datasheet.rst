@@ -435,8 +435,8 @@ clocks before its strobe. The signal droop at f is
 15 kHz.
 
 The stock flow on sky130hd placed 1,418 cells (197 flip-flops) on
-12,472 um2 of core at 45 % utilisation (``SIGNOFF_DIR=build/work/flow/run
-tclsh flow/doorza_sinc3.tcl``, run outside CI with the same script as CI).
+12,472 um2 of core at 45 % utilisation (``tclsh flow/doorza_sinc3.tcl`` run
+once outside CI, into a folder of its own, with the same sources as CI).
 
 Curves
 ------

@@ -43,7 +43,7 @@ module doorza_modulator #(
 
   // STATE
   // y is each integrator's ideal output and v the output after the OTA's
-  // closed-loop pole; V1 = v[1] and V2 = v[3].
+  // closed-loop pole, held as x = {y1, V1, y2, V2}.
   //   y1' = -A1 (vin + RATIO1 vd1) - leak1 y1      v1' = w1 (y1 - v1)
   //   y2' = -A2 (V1  + RATIO2 vd2) - leak2 y2      v2' = w2 (y2 - v2)
   real x[4];
