@@ -41,10 +41,12 @@ vramp ramp 0 pwl(0 -20m {period/4} -20m {period/4 + 40*period} 20m)
 ecp cmp_p_src cm_cmp ramp 0 0.5
 ecn cmp_n_src cm_cmp ramp 0 -0.5
 vcm_cmp cm_cmp 0 0.9
+* 10 kOhm of source resistance, as the decision bench gives the comparator
 rcp cmp_p_src cmp_p 10k
 rcn cmp_n_src cmp_n 10k
 xcmp cmp_p cmp_n cmp_ck cmp_q cmp_qb vcmp 0 doorza_comparator
 xlogic clk cmp_q cmp_qb cmp_ck cmp_up cmp_upb cmp_dn cmp_dnb cmp_join cmp_joinb cmp_dout vcmp 0 doorza_rz_logic
+* DAC switch gates of both integrators as the logic's load
 cup cmp_up 0 60f
 cupb cmp_upb 0 60f
 cdn cmp_dn 0 60f

@@ -177,6 +177,9 @@ Model
   the trip point is taken from the count of 0 decisions. In the loop the
   comparator's error is shaped twice and V2 moves by tens of millivolts a
   period.
+- The comparator's first decision on the ramp read 1 at -4 mV at tt,
+  because it comes before the comparator has settled from the operating
+  point. The first two decisions are no longer counted.
 - Doubling the edge asymmetry about the mean of the two edges gave a
   negative rising edge at tt (0.42 ns against 1.58 ns). The slower edge now
   grows by the difference.
@@ -201,3 +204,21 @@ Model
   second feedback coefficient, and the peak SNDR falls to 59, 64 and 53 dB
   at tt, ss_cold and ff_hot (``signoff sim`` of the model bench on a patched
   copy).
+
+Datasheet runs and CI
+---------------------
+
+- The overload recovery was first counted with 16- and 32-cycle windows,
+  which never stay within 2 % FS of 0.5: the recovered loop moves between
+  patterns one bit apart, and one bit is 6.25 % FS of 32 cycles. The count
+  now uses 128-cycle windows, where one bit is 1.56 % FS, and gives the
+  cycles until every integrator output is back within 0.5 V of 0.9 V beside
+  it.
+- The loop-gain plot's first copy deck, built with the kit's combined
+  library by the project's standalone deck writer, read 6.49 MHz and
+  87.9 deg at tt against the ota1 bench's 6.58 MHz and 90.2 deg, because the
+  two load the kit's models differently. The plot's deck now runs through
+  ``signoff sim`` like the bench.
+- The first CI run of this work stopped at once. An apostrophe in the
+  message of a ``${FLOW_HOME:?...}`` check in ``.ci/run`` opened a quote
+  that the shell never closed. The message was reworded.

@@ -113,15 +113,8 @@ proc dc_transfer::run_figures {path} {
     set v1_start [expr {[wave::at $times $wave($x1p) $start] - [wave::at $times $wave($x1n) $start]}]
     set v1_end [expr {[wave::at $times $wave($x1p) $stop] - [wave::at $times $wave($x1n) $stop]}]
 
-    set swing1 0.0
-    set swing2 0.0
-    foreach t $times p1 $wave($x1p) n1 $wave($x1n) p2 $wave($x2p) n2 $wave($x2n) {
-        if {$t < $start || $t > $stop} {
-            continue
-        }
-        set swing1 [expr {max($swing1, abs($p1 - $common), abs($n1 - $common))}]
-        set swing2 [expr {max($swing2, abs($p2 - $common), abs($n2 - $common))}]
-    }
+    set swing1 [wave::swing $times $wave($x1p) $wave($x1n) $common $start $stop]
+    set swing2 [wave::swing $times $wave($x2p) $wave($x2n) $common $start $stop]
 
     return [dict create \
         input [wave::mean $times $wave($input) $start $stop] \

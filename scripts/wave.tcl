@@ -178,3 +178,17 @@ proc wave::bits {times clock output} {
     }
     return [list $rises $bits]
 }
+
+# LARGEST EXCURSION OF A PAIR
+# The largest distance of either of two columns from a common level between
+# t0 and t1.
+proc wave::swing {times positive negative common t0 t1} {
+    set largest 0.0
+    foreach t $times p $positive n $negative {
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        set largest [expr {max($largest, abs($p - $common), abs($n - $common))}]
+    }
+    return $largest
+}

@@ -34,3 +34,10 @@ check "wave refuses a table with no header" [catch {wave::read $folder/headless.
 check "wave refuses a missing file" [catch {wave::read $folder/none.dat}]
 write_file $folder/empty.dat ""
 check "wave refuses an empty file" [catch {wave::read $folder/empty.dat}]
+
+# EXCURSION OF A PAIR
+set swing [wave::swing {0 1 2 3} {0.9 1.2 0.9 1.5} {0.9 0.5 0.9 0.9} 0.9 0 2]
+check "wave swing takes the larger side in the window" [near $swing 0.4 1e-12] $swing
+set swing [wave::swing {0 1 2 3} {0.9 0.5 0.9 0.9} {0.9 1.2 0.9 1.5} 0.9 0 2]
+check "wave swing, sides swapped" [near $swing 0.4 1e-12] $swing
+check "wave swing leaves out samples past the window" [near [wave::swing {0 1 2 3} {0.9 1.2 0.9 1.5} {0.9 0.9 0.9 0.9} 0.9 0 2] 0.3 1e-12]
