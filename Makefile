@@ -1,14 +1,17 @@
-CELLS := doorza_ota doorza_comparator doorza_rz_logic doorza_dac doorza_bias
+CELLS := doorza_ota doorza_comparator doorza_rz_logic doorza_dac doorza_bias doorza_reset
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/doorza.toml
 
-.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot model-plot dc-transfer overload plot-loop-gain crossings pending clean
+.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot model-plot dc-transfer overload modes plot-loop-gain crossings pending clean
 
 all: loop
 
 # MAIN JOB
-loop: netlists layout
+loop:
+	@echo "make: netlists the leaf cells (xschem), draws the first integrator (Magic), then runs"
+	@echo "the loop bench at tt with that cell extracted (signoff sim): about 4 minutes on one core"
+	@$(MAKE) --no-print-directory netlists layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # SCHEMATICS TO NETLISTS
@@ -76,6 +79,10 @@ dc-transfer: netlists layout
 
 overload: netlists layout
 	tclsh scripts/overload.tcl
+
+# Power-mode cases of the extracted loop at three corners
+modes: netlists layout
+	tclsh scripts/modes.tcl
 
 plot-loop-gain: netlists
 	tclsh scripts/plot_loop_gain.tcl

@@ -25,3 +25,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 vjoin join 0 {vdd-window*vdd}
 vjoinb joinb 0 {window*vdd}
+
+* RESET SWITCHES OPEN
+vrst rst 0 0
+vrstb rstb 0 {vdd}

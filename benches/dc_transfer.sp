@@ -28,7 +28,7 @@ rip vip_src vip 100
 vin vin_src 0 {vcm_in-vin/2}
 rin vin_src vin 100
 
-xmod vip vin clk vrp vrn dout vdd 0 doorza_modulator
+xmod vip vin clk vdd vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9

@@ -19,7 +19,9 @@ rinp inp_src inp 10k
 rinn inn_src inn 10k
 
 xcmp inp inn ck q qb vdd 0 doorza_comparator
-xlogic clk q qb ck up upb dn dnb join joinb dout vdd 0 doorza_rz_logic
+vrp vrp 0 {vrefp}
+xlogic clk vdd q qb ck up upb dn dnb join joinb rst rstb dout vrp vdd 0
++ doorza_rz_logic
 
 * DAC switch gates of both integrators as the load
 cup up 0 60f

@@ -31,7 +31,7 @@ vip_lo vip_lo_src 0 {vcm_in+vin_lo/2}
 rip_lo vip_lo_src vip_lo 100
 vin_lo vin_lo_src 0 {vcm_in-vin_lo/2}
 rin_lo vin_lo_src vin_lo 100
-xlo vip_lo vin_lo clk vrp_lo_pin vrn_lo dout_lo vdd_lo 0 doorza_modulator
+xlo vip_lo vin_lo clk vdd_lo vrp_lo_pin vrn_lo dout_lo vdd_lo 0 doorza_modulator
 cdout_lo dout_lo 0 50f
 
 * COPY AT +0.4 V
@@ -47,7 +47,7 @@ vip_hi vip_hi_src 0 {vcm_in+vin_hi/2}
 rip_hi vip_hi_src vip_hi 100
 vin_hi vin_hi_src 0 {vcm_in-vin_hi/2}
 rin_hi vin_hi_src vin_hi 100
-xhi vip_hi vin_hi clk vrp_hi_pin vrn_hi dout_hi vdd_hi 0 doorza_modulator
+xhi vip_hi vin_hi clk vdd_hi vrp_hi_pin vrn_hi dout_hi vdd_hi 0 doorza_modulator
 cdout_hi dout_hi 0 50f
 
 * Integrator outputs start at mid-scale; the loop takes them from there.

@@ -29,7 +29,7 @@ vip vip_src 0 {vcm_in+vin_dc/2}
 rip vip_src vip 100
 vin vin_src 0 {vcm_in-vin_dc/2}
 rin vin_src vin 100
-xmod vip vin clk vrp vrn dout vdd 0 doorza_modulator
+xmod vip vin clk vdd vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9
 
@@ -45,7 +45,9 @@ vcm_cmp cm_cmp 0 0.9
 rcp cmp_p_src cmp_p 10k
 rcn cmp_n_src cmp_n 10k
 xcmp cmp_p cmp_n cmp_ck cmp_q cmp_qb vcmp 0 doorza_comparator
-xlogic clk cmp_q cmp_qb cmp_ck cmp_up cmp_upb cmp_dn cmp_dnb cmp_join cmp_joinb cmp_dout vcmp 0 doorza_rz_logic
+vrp_cmp vrp_cmp 0 {vrefp}
+xlogic clk vcmp cmp_q cmp_qb cmp_ck cmp_up cmp_upb cmp_dn cmp_dnb cmp_join cmp_joinb
++ cmp_rst cmp_rstb cmp_dout vrp_cmp vcmp 0 doorza_rz_logic
 * DAC switch gates of both integrators as the logic's load
 cup cmp_up 0 60f
 cupb cmp_upb 0 60f

@@ -36,7 +36,7 @@ vin vin_src 0 pwl(0 {vcm_in-vin_normal/2} {t_up} {vcm_in-vin_normal/2} {t_up+1n}
 + {t_down} {vcm_in-vin_over/2} {t_down+1n} {vcm_in-vin_normal/2})
 rin vin_src vin 100
 
-xmod vip vin clk vrp vrn dout vdd 0 doorza_modulator
+xmod vip vin clk vdd vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9

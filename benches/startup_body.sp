@@ -11,7 +11,8 @@ vrn vrn_src 0 pwl(0 0 {ramp} {vrefn})
 rrn vrn_src vrn 100
 crn vrn 0 10n
 
-xbias vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
+* en rises with the supply
+xbias vdd vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
 
 * OTAS AS THE LOAD, EACH IN UNITY FEEDBACK
 vsense ibias1 ibias1_ota 0

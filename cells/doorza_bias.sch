@@ -24,6 +24,19 @@ T {1:1 copy of MP4} 2651 -492 0 0 0.2 0.2 {}
 T {COMMON-MODE DIVIDER} 200 40 0 0 0.4 0.4 {}
 T {8 matched 50 kOhm units, 2 uA from vrefp} 200 280 0 0 0.25 0.25 {}
 T {1.5 pF, vcm noise} 915 312 0 0 0.2 0.2 {}
+T {lvt, W/L 40, moves vcm 0.15 mV} 1651 268 0 0 0.2 0.2 {}
+T {ENABLE} 2900 -720 0 0 0.4 0.4 {}
+T {L 0.5, low leakage} 3031 -272 0 0 0.2 0.2 {}
+T {L 0.5, low leakage} 3331 -272 0 0 0.2 0.2 {}
+T {SLEEP CLAMPS} 3600 -720 0 0 0.4 0.4 {}
+T {small, beats the core} 3731 -492 0 0 0.2 0.2 {}
+T {small, beats the core} 3731 -272 0 0 0.2 0.2 {}
+T {clears the kick} 3981 -272 0 0 0.2 0.2 {}
+T {holds OTA mirrors off} 4231 -272 0 0 0.2 0.2 {}
+T {holds OTA mirrors off} 4481 -272 0 0 0.2 0.2 {}
+T {The kick pull-up is switched by enb and the kick is grounded in sleep, so the start-up draws
+nothing asleep and fires whenever en rises with the core at zero current, not only on a supply ramp.
+MCUT is driven from the vdd buffer so that it is also off while vdd is down and vrefp is live.} 2900 -160 0 0 0.25 0.25 {}
 N 340 -520 600 -520 {}
 N 600 -520 660 -520 {}
 N 600 -520 600 -450 {}
@@ -112,7 +125,7 @@ N 810 180 990 180 {}
 N 1050 180 1140 180 {}
 N 1200 180 1290 180 {}
 N 1350 180 1440 180 {}
-N 1500 180 1580 180 {}
+N 1500 180 1640 180 {}
 N 900 180 900 240 {}
 N 900 300 900 330 {}
 N 900 40 900 180 {}
@@ -125,13 +138,62 @@ N 2400 -620 2640 -620 {}
 N 200 -80 300 -80 {}
 N 300 -80 1120 -80 {}
 N 1120 -80 1820 -80 {}
-C {iopin.sym} 220 180 0 1 {name=p1 sim_pinnumber=1 lab=vrefp}
-C {iopin.sym} 1580 180 0 0 {name=p2 sim_pinnumber=2 lab=vrefn}
-C {opin.sym} 960 40 0 0 {name=p3 sim_pinnumber=3 lab=vcm}
-C {opin.sym} 2340 -420 0 1 {name=p4 sim_pinnumber=4 lab=ibias1}
-C {opin.sym} 2700 -420 0 0 {name=p5 sim_pinnumber=5 lab=ibias2}
-C {iopin.sym} 200 -620 0 1 {name=p6 sim_pinnumber=6 lab=vdd}
-C {iopin.sym} 200 -80 0 1 {name=p7 sim_pinnumber=7 lab=vss}
+N 1640 180 1640 210 {}
+N 1640 270 1640 300 {}
+N 1640 300 1700 300 {}
+N 1640 240 1700 240 {}
+N 1600 240 1560 240 {}
+N 3020 -550 3020 -580 {}
+N 3020 -490 3020 -410 {}
+N 3020 -410 3020 -330 {}
+N 3020 -410 3100 -410 {}
+N 2980 -520 2940 -520 {}
+N 2940 -520 2940 -410 {}
+N 2940 -410 2940 -300 {}
+N 2940 -300 2980 -300 {}
+N 2900 -410 2940 -410 {}
+N 3020 -520 3080 -520 {}
+N 3020 -300 3080 -300 {}
+N 3020 -270 3020 -240 {}
+N 3320 -550 3320 -580 {}
+N 3320 -490 3320 -410 {}
+N 3320 -410 3320 -330 {}
+N 3320 -410 3400 -410 {}
+N 3280 -520 3240 -520 {}
+N 3240 -520 3240 -410 {}
+N 3240 -410 3240 -300 {}
+N 3240 -300 3280 -300 {}
+N 3200 -410 3240 -410 {}
+N 3320 -520 3380 -520 {}
+N 3320 -300 3380 -300 {}
+N 3320 -270 3320 -240 {}
+N 3720 -550 3720 -580 {}
+N 3720 -490 3720 -460 {}
+N 3680 -520 3640 -520 {}
+N 3720 -520 3780 -520 {}
+N 3720 -330 3720 -360 {}
+N 3680 -300 3640 -300 {}
+N 3720 -270 3720 -240 {}
+N 3720 -300 3800 -300 {}
+N 3970 -330 3970 -360 {}
+N 3930 -300 3890 -300 {}
+N 3970 -270 3970 -240 {}
+N 3970 -300 4050 -300 {}
+N 4220 -330 4220 -360 {}
+N 4180 -300 4140 -300 {}
+N 4220 -270 4220 -240 {}
+N 4220 -300 4300 -300 {}
+N 4470 -330 4470 -360 {}
+N 4430 -300 4390 -300 {}
+N 4470 -270 4470 -240 {}
+N 4470 -300 4550 -300 {}
+C {iopin.sym} 220 180 0 1 {name=p1 sim_pinnumber=2 lab=vrefp}
+C {iopin.sym} 1700 300 0 0 {name=p2 sim_pinnumber=3 lab=vrefn}
+C {opin.sym} 960 40 0 0 {name=p3 sim_pinnumber=4 lab=vcm}
+C {opin.sym} 2340 -420 0 1 {name=p4 sim_pinnumber=5 lab=ibias1}
+C {opin.sym} 2700 -420 0 0 {name=p5 sim_pinnumber=6 lab=ibias2}
+C {iopin.sym} 200 -620 0 1 {name=p6 sim_pinnumber=7 lab=vdd}
+C {iopin.sym} 200 -80 0 1 {name=p7 sim_pinnumber=8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -520 0 1 {name=MP3
 L=4
 W=16
@@ -372,7 +434,7 @@ C {lab_pin.sym} 760 -520 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -300 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1820 -490 0 0 {name=l15 sig_type=std_logic lab=pullup}
 C {lab_wire.sym} 1940 -360 0 0 {name=l16 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1700 -490 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 -490 0 0 {name=l17 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1740 -300 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2120 -420 0 0 {name=l19 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2120 -300 0 1 {name=l20 sig_type=std_logic lab=nbias}
@@ -398,3 +460,168 @@ C {lab_wire.sym} 1095 180 0 0 {name=l39 sig_type=std_logic lab=dbot1}
 C {lab_wire.sym} 1245 180 0 0 {name=l40 sig_type=std_logic lab=dbot2}
 C {lab_wire.sym} 1395 180 0 0 {name=l41 sig_type=std_logic lab=dbot3}
 C {lab_pin.sym} 900 330 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 240 0 0 {name=MCUT
+L=0.5
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -520 0 0 {name=MPE1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=MNE1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -520 0 0 {name=MPE2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -300 0 0 {name=MNE2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -520 0 0 {name=MPC
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -300 0 0 {name=MNC1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3950 -300 0 0 {name=MNC2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -300 0 0 {name=MNC3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4450 -300 0 0 {name=MNC4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1700 240 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1560 240 0 0 {name=l44 sig_type=std_logic lab=enbuf}
+C {lab_wire.sym} 1570 180 0 0 {name=l45 sig_type=std_logic lab=dbot4}
+C {lab_pin.sym} 3020 -580 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3080 -520 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3080 -300 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3020 -240 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3100 -410 0 1 {name=l50 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3320 -580 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -520 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -300 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3320 -240 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3400 -410 0 1 {name=l55 sig_type=std_logic lab=enbuf}
+C {lab_pin.sym} 3200 -410 0 0 {name=l56 sig_type=std_logic lab=enb}
+C {ipin.sym} 2900 -410 0 0 {name=p8 sim_pinnumber=1 lab=en}
+C {lab_pin.sym} 3720 -580 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 -460 0 1 {name=l58 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3640 -520 0 0 {name=l59 sig_type=std_logic lab=enbuf}
+C {lab_pin.sym} 3780 -520 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 -360 0 1 {name=l61 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3640 -300 0 0 {name=l62 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3720 -240 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3800 -300 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3970 -360 0 1 {name=l65 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 3890 -300 0 0 {name=l66 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3970 -240 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4050 -300 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 -360 0 1 {name=l69 sig_type=std_logic lab=ibias1}
+C {lab_pin.sym} 4140 -300 0 0 {name=l70 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4220 -240 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4470 -360 0 1 {name=l73 sig_type=std_logic lab=ibias2}
+C {lab_pin.sym} 4390 -300 0 0 {name=l74 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4470 -240 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4550 -300 0 1 {name=l76 sig_type=std_logic lab=vss}

@@ -11,6 +11,7 @@ T {HEAD N SWITCHES} 880 -640 0 0 0.4 0.4 {}
 T {copy of MPP} 989 -392 0 1 0.2 0.2 {}
 T {copy of MNP} 989 -92 0 1 0.2 0.2 {}
 T {JOINING GATE} 420 -640 0 0 0.4 0.4 {}
+T {every pfet well on vrefp, the highest level it passes, so no well diode conducts with vdd off} 60 -700 0 0 0.25 0.25 {}
 T {lvt pair, 8 kOhm at ss} 491 -242 0 0 0.2 0.2 {}
 T {small gate charge} 709 -242 0 1 0.2 0.2 {}
 N 100 -420 160 -420 {}
@@ -61,8 +62,8 @@ C {ipin.sym} 100 -120 0 0 {name=p7 sim_pinnumber=7 lab=dn}
 C {ipin.sym} 1100 -420 0 1 {name=p8 sim_pinnumber=8 lab=dnb}
 C {ipin.sym} 400 -270 0 0 {name=p9 sim_pinnumber=9 lab=join}
 C {ipin.sym} 800 -270 0 1 {name=p10 sim_pinnumber=10 lab=joinb}
-C {iopin.sym} 280 -420 0 0 {name=p11 sim_pinnumber=11 lab=vdd}
-C {iopin.sym} 280 -120 0 0 {name=p12 sim_pinnumber=12 lab=vss}
+C {lab_pin.sym} 280 -420 0 1 {name=l5 sig_type=std_logic lab=vrefp}
+C {iopin.sym} 280 -120 0 0 {name=p12 sim_pinnumber=11 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -420 0 0 {name=MPP
 L=0.35
 W=30
@@ -141,7 +142,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 940 -420 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 -420 0 0 {name=l1 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 940 -120 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 -270 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 -270 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 -270 0 0 {name=l4 sig_type=std_logic lab=vrefp}

@@ -161,8 +161,10 @@ proc wave::mean {times values t0 t1} {
 }
 
 # BITS OF A CLOCKED OUTPUT
-# Rising clock edges at mid-swing, and the output read half a period after
-# each edge as 0 or 1. Returns {rises bits}.
+# Rising clock edges at mid-swing, and the output read three quarters of a
+# period after each edge as 0 or 1. dout changes about 10 ns after the window
+# closes, so the read falls between that and the next edge. Returns
+# {rises bits}.
 proc wave::bits {times clock output} {
     set high [tcl::mathfunc::max {*}$clock]
     set low [tcl::mathfunc::min {*}$clock]
@@ -174,7 +176,7 @@ proc wave::bits {times clock output} {
     set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
     set bits {}
     foreach edge [lrange $rises 0 end-1] {
-        lappend bits [expr {[at $times $output [expr {$edge + $period / 2.0}]] > $middle}]
+        lappend bits [expr {[at $times $output [expr {$edge + 0.75 * $period}]] > $middle}]
     }
     return [list $rises $bits]
 }

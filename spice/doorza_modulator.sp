@@ -1,13 +1,14 @@
 * Doorza second-order continuous-time modulator
-.subckt doorza_modulator vinp vinn clk vrefp vrefn dout vdd vss
+.subckt doorza_modulator vinp vinn clk en vrefp vrefn dout vdd vss
 
-xint1 vinp vinn x1p x1n sum1p sum1n vrefp vrefn up upb dn dnb join joinb vcm
-+ ibias1 vdd vss doorza_int1
-xint2 x1p x1n x2p x2n vrefp vrefn up upb dn dnb join joinb vcm ibias2 vdd vss
-+ doorza_int2
+xint1 vinp vinn x1p x1n sum1p sum1n vrefp vrefn up upb dn dnb join joinb rst
++ rstb vcm ibias1 vdd vss doorza_int1
+xint2 x1p x1n x2p x2n vrefp vrefn up upb dn dnb join joinb rst rstb vcm ibias2
++ vdd vss doorza_int2
 xcmp x2p x2n ck q qb vdd vss doorza_comparator
-xlogic clk q qb ck up upb dn dnb join joinb dout vdd vss doorza_rz_logic
-xbias vrefp vrefn vcm ibias1 ibias2 vdd vss doorza_bias
+xlogic clk en q qb ck up upb dn dnb join joinb rst rstb dout vrefp vdd vss
++ doorza_rz_logic
+xbias en vrefp vrefn vcm ibias1 ibias2 vdd vss doorza_bias
 
 * estimated wire loads
 * The DAC controls run to both integrators.
@@ -23,4 +24,6 @@ cw_ck ck vss 15f
 cw_q q vss 10f
 cw_qb qb vss 10f
 cw_vcm vcm vss 40f
+cw_rst rst vss 20f
+cw_rstb rstb vss 20f
 .ends doorza_modulator

@@ -1,0 +1,58 @@
+source [file join $root scripts modes.tcl]
+
+# SUPPLY BOUNCE ON THE WINDOW
+# Bits alternate in runs of one and two, so every polarity has cycles whose
+# bit changed and cycles whose bit held, at either lag.
+set bits {}
+foreach run [lrepeat 30 {1 0 0 1 1 0}] {
+    lappend bits {*}$run
+}
+proc openings {bits lag shift_one shift_zero} {
+    set opens {}
+    for {set k 0} {$k < [llength $bits]} {incr k} {
+        set open 7e-9
+        if {$k >= $lag && [lindex $bits [expr {$k - $lag + 1}]] != [lindex $bits [expr {$k - $lag}]]} {
+            set open [expr {$open + ([lindex $bits $k] ? $shift_one : $shift_zero)}]
+        }
+        lappend opens $open
+    }
+    return $opens
+}
+check "isi of a clean window is 0" [near [modes::isi [lrepeat [llength $bits] 7e-9] $bits] 0.0 1e-18]
+check "isi reads a 20 ps shift on changes at this edge" \
+    [near [modes::isi [openings $bits 1 20e-12 20e-12] $bits] 20e-12 1e-16]
+check "isi reads a 15 ps shift on changes at the edge before" \
+    [near [modes::isi [openings $bits 2 15e-12 15e-12] $bits] 15e-12 1e-16]
+check "isi takes the worse polarity, ones first" \
+    [near [modes::isi [openings $bits 1 12e-12 4e-12] $bits] 12e-12 1e-16]
+check "isi takes the worse polarity, zeros first" \
+    [near [modes::isi [openings $bits 1 4e-12 12e-12] $bits] 12e-12 1e-16]
+set fixed [lmap bit $bits {expr {$bit ? 7.5e-9 : 7e-9}}]
+check "a fixed delay of one polarity is no isi" [near [modes::isi $fixed $bits] 0.0 1e-16]
+check "isi refuses fewer openings than bits" [catch {modes::isi [lrange $fixed 1 end] $bits}]
+check "isi refuses a garbled bit" [catch {modes::isi $fixed [lreplace $bits 4 4 x]}]
+check "isi refuses a garbled opening" [catch {modes::isi [lreplace $fixed 4 4 nan] $bits}]
+check "isi refuses a stream that never changes" [catch {modes::isi [lrepeat 40 7e-9] [lrepeat 40 1]}]
+
+# WINDOWS OF A RECORD
+set record [dict create time {0 1 2 3 4} x1p {0.9 1.0 1.2 0.8 0.9} x1n {0.9 0.8 0.6 1.0 0.9} ivdd {0 -1 -3 -2 0}]
+check "peak difference in its window" [near [modes::peak_difference $record x1p x1n 0.5 3.5] 0.6 1e-12]
+check "peak difference leaves out samples outside" [near [modes::peak_difference $record x1p x1n 2.5 4] 0.2 1e-12]
+check "peak difference refuses an empty window" [catch {modes::peak_difference $record x1p x1n 4.5 5}]
+check "largest drawn current takes the sign" [near [modes::largest_between $record ivdd 0 4 -1] 3.0 1e-12]
+check "largest current as it is" [near [modes::largest_between $record ivdd 0 4] 0.0 1e-12]
+check "first time after" [expr {[modes::first_after {1 2 3} 1.5] == 1}]
+check "nothing after the last time fails" [catch {modes::first_after {1 2 3} 3}]
+
+# RECORDS
+set folder [file join $root build tests modes]
+file mkdir $folder
+set channel [open $folder/modes.dat w]
+puts $channel "time v(clk) v(dout)"
+puts $channel "0 0 0\n1e-9 1.8 0\n2e-9 0 0"
+close $channel
+check "a record with missing columns fails" [catch {modes::record $folder/modes.dat}]
+lassign [run_script [file join $root scripts modes.tcl] figures wake $folder] status output
+check "case figures fail on a short record" [expr {$status != 0}] $output
+lassign [run_script [file join $root scripts modes.tcl] figures nocase [file join $folder missing]] status output
+check "case figures fail without a record" [expr {$status != 0}] $output
