@@ -28,4 +28,3 @@ vjoinb joinb 0 {window*vdd}
 
 * RESET SWITCHES OPEN
 vrst rst 0 0
-vrstb rstb 0 {vdd}

@@ -41,14 +41,13 @@ xbias vdd vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
 xlogic clk vdd q qb ck up upb dn dnb join joinb logic_rst logic_rstb dout vrp vdd 0
 + doorza_rz_logic
 xint1 vip vin x1p x1n sum1p sum1n sum1n sum1p cms1 cms1 vrp vrn up upb dn dnb
-+ join joinb rst rstb vcm ibias1 vdd 0 doorza_int1_core
++ join joinb rst vcm ibias1 vdd 0 doorza_int1_core
 xint2 x1p x1n x2p x2n sum2p sum2n sum2n sum2p cms2 cms2 vrp vrn up upb dn dnb
-+ join joinb rst rstb vcm ibias2 vdd 0 doorza_int2_core
++ join joinb rst vcm ibias2 vdd 0 doorza_int2_core
 
 * The cells' own reset switches stay open; the logic's reset outputs are left
 * on their own nodes, because the bench's reset below sets the start.
 vrst rst 0 0
-vrstb rstb 0 {vdd}
 
 * START-UP RESET ACROSS THE INTEGRATING CAPACITORS
 * A plain .ic on the outputs leaves a mismatched OTA's first stage railed in

@@ -222,3 +222,31 @@ Datasheet runs and CI
 - The first CI run of this work stopped at once. An apostrophe in the
   message of a ``${FLOW_HOME:?...}`` check in ``.ci/run`` opened a quote
   that the shell never closed. The message was reworded.
+
+Power-down
+----------
+
+- A deck written outside ``signoff`` without its start-up file (which sets
+  ``ngbehavior=hsa``) read the ota1 bench at 6.48 MHz and 87.9 deg at tt
+  against 6.58 MHz and 90.1 deg. Scratch runs of the bias now use a copy of
+  that file, after which the figures agree to the last digit. This is also
+  why the loop-gain plot's first copy deck read low.
+- When enb falls at wake-up, the kick node of the start-up is pulled to
+  about -0.35 V through the gate capacitance of the long pull-up, which
+  delays the kick by about 100 ns (it passes 0.6 V after 121, 177 and 87 ns
+  at tt, ss_cold and ff_hot). The core still reaches 5 % of its current
+  within 1.05 us at every corner, so it was left as it is.
+- The divider is cut at its vrefn end, so vcm rises to vrefp while the macro
+  sleeps. It reaches only the OTAs' CMFB gates, which draw nothing.
+- An algebraic sum of the currents into vdd, vrefp and vrefn hides the
+  divider current, which enters at vrefp and leaves at vrefn. The off-current
+  row therefore sums each pin's magnitude. The planted fault (the divider's
+  cut nfet tied on, about 2 uA asleep) would pass a signed sum.
+- The start-up is level-sensitive, so no one-line slip makes it fire on a
+  supply ramp alone. With the kick's pull-up held off, a 10 us ramp already
+  leaves the core at 0 uA at tt and ss_cold and fails the locked start-up
+  row. The planted fault of the enable path is the divider cut instead.
+- Drawing the reset switches, each pfet's n-tap contact first failed li.3
+  (local interconnect spacing) in KLayout and Magic: its pad was centred on
+  the top of the generator's tap ring and left a 0.04 um notch at the ring's
+  inner edge. The contact moved 0.1 um outward onto the ring's side.

@@ -307,7 +307,7 @@ proc int1_dac {} {
 }
 
 # RESET SWITCHES
-# One transmission gate across each integrating capacitor, in the strip
+# One lvt nfet across each integrating capacitor, in the strip
 # between the summing tracks and the vss rail, C1p's under the centre channel
 # and C1n's under the right channel. Each output rises on metal3 to its bottom
 # plates, and each summing-side stripe drops straight onto its track.
@@ -320,55 +320,41 @@ proc reset_gate {x sum_y} {
     global reset_y
     set y $reset_y
     set xn [expr {$x - 1.55}]
-    set xp [expr {$x + 1.65}]
     place reset_nmos 0 $xn [expr {$y + 0.155}]
-    place reset_pmos 0 $xp [expr {$y + 0.18}]
 
     # output
-    rect metal1 [expr {$xn + 0.105}] [expr {$y - 0.15}] [expr {$xp - 0.205}] [expr {$y + 0.15}]
+    rect metal1 [expr {$xn + 0.105}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
     dot via1 $x $y 0.26
     dot via2 $x $y 0.4
     rect metal3 [expr {$x - 0.4}] [expr {$y - 0.24}] [expr {$x + 0.4}] 45.5
 
     # summing node
-    foreach sx [list [expr {$xn - 0.22}] [expr {$xp + 0.32}]] {
-        rect metal1 [expr {$sx - 0.115}] $sum_y [expr {$sx + 0.115}] [expr {$y - 1.0}]
-        dot via1 $sx $sum_y 0.26
-    }
+    set sx [expr {$xn - 0.22}]
+    rect metal1 [expr {$sx - 0.115}] $sum_y [expr {$sx + 0.115}] [expr {$y - 1.0}]
+    dot via1 $sx $sum_y 0.26
 
-    # gates
+    # gate
     rect metal1 [expr {$xn - 0.145}] [expr {$y + 1.16}] [expr {$xn + 0.145}] 38.95
     dot via1 $xn 38.95 0.26
-    rect metal1 [expr {$xp - 0.155}] [expr {$y + 1.205}] [expr {$xp + 0.155}] 39.55
-    dot via1 $xp 39.55 0.26
 
-    # p-tap ring to the vss rail, n-tap ring to vdd
+    # p-tap ring to the vss rail
     dot mcon [expr {$xn - 0.6}] [expr {$y + 1.785}] 0.17
     rect metal1 [expr {$xn - 0.765}] [expr {$y + 1.62}] [expr {$xn - 0.435}] 40.5
-    dot mcon [expr {$xp + 0.7}] [expr {$y + 1.835}] 0.17
-    rect metal1 [expr {$xp + 0.535}] [expr {$y + 1.67}] [expr {$xp + 0.865}] 38.35
-    dot via1 [expr {$xp + 0.7}] 38.35 0.26
 }
 
 proc int1_reset {} {
-    # lvt 2/0.15 and 2/0.35 conduct at the 0.9 V common mode and keep the
-    # diffusion on the summing node small
+    # lvt 2/0.15 conducts at the 0.9 V common mode and keeps the diffusion on
+    # the summing node small. An nfet alone has no well that a live input or
+    # reference could forward-bias while vdd is off.
     device reset_nmos sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.15 nf 1 botc 0}
-    device reset_pmos sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 botc 0}
 
     load int1_reset
     reset_gate 194.65 33.3
     reset_gate 232.6 31.3
 
-    # rstb, rst and vdd to the channel beside the DAC, the upper line turning
-    # up first so that none crosses another
-    rect metal2 192.8 39.35 236.7 39.75
+    # rst to the channel beside the DAC
     rect metal2 192.8 38.75 237.9 39.15
-    rect metal2 192.8 38.15 239.1 38.55
-    rect metal2 236.3 39.35 236.7 172.0
     rect metal2 237.5 38.75 237.9 172.0
-    rect metal2 238.7 38.15 239.1 158.7
-    dot via1 238.9 158.5 0.26
 }
 
 # OTA
@@ -981,7 +967,6 @@ tag joinb metal2 263.3 169.0 263.7 170.0
 tag up metal2 271.87 171.0 272.27 172.0
 tag dnb metal2 281.8 171.0 282.2 172.0
 tag rst metal2 237.5 171.0 237.9 172.0
-tag rstb metal2 236.3 171.0 236.7 172.0
 tag vcm metal2 0 34.5 1.0 35.5
 tag ibias metal2 0 36.5 1.0 37.5
 tag vdd metal1 0.3 157.0 1.3 160.0

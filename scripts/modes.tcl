@@ -5,7 +5,6 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
-source [file join $here echo_run.tcl]
 source [file join $here powerdown_figures.tcl]
 
 namespace eval modes {
@@ -15,6 +14,21 @@ namespace eval modes {
     variable corners {tt ss_cold ff_hot}
     variable input 0.3   ;# V, every case's input but the supply-bounce case
     variable period 488.28125e-9
+    variable parallel 2  ;# cases at once, each with its three corners
+}
+
+# True while any of the process ids runs
+proc modes::process_alive {ids} {
+    foreach id $ids {
+        if {[file exists /proc/$id] && ![catch {open /proc/$id/stat r} channel]} {
+            set state [lindex [split [read $channel]] 2]
+            close $channel
+            if {$state ne "Z"} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # RECORD
@@ -136,7 +150,9 @@ proc modes::isi {opens bits} {
 }
 
 # Opening and closing of the first DAC's current after every rising edge
-proc modes::dac_edges {record} {
+# The first skipped cycles are left out, because the window first opens on
+# the clock edge after the enable flip-flop has set.
+proc modes::dac_edges {record {skipped 20}} {
     variable period
     set times [dict get $record time]
     set dac {}
@@ -147,7 +163,7 @@ proc modes::dac_edges {record} {
     lassign [wave::bits $times [dict get $record clk] [dict get $record dout]] rises bits
     set opens {}
     set closes {}
-    foreach edge [lrange $rises 0 end-1] {
+    foreach edge [lrange $rises $skipped end-1] {
         set stop [expr {$edge + $period}]
         set open [lsort -real [concat \
             [wave::first_crossing $times $dac [expr {-$half}] fall $edge $stop] \
@@ -165,7 +181,7 @@ proc modes::dac_edges {record} {
         lappend opens [expr {$open - $edge}]
         lappend closes [expr {[lindex $close 0] - $edge}]
     }
-    return [list $opens $closes $bits]
+    return [list $opens $closes [lrange $bits $skipped end]]
 }
 
 # FIGURES OF EACH CASE
@@ -191,8 +207,9 @@ proc modes::figures {case folder} {
                 set low [expr {[lindex $dout_falls [first_after $dout_falls $fallen]] - $fallen}]
             }
             puts [format "dout_low_ns = %.2f" [expr {1e9 * $low}]]
-            puts [format "v1_asleep_mv = %.3f" [expr {1e3 * [peak_difference $record x1p x1n [expr {$fallen + 2e-6}] $enabled]}]]
-            puts [format "v2_asleep_mv = %.3f" [expr {1e3 * [peak_difference $record x2p x2n [expr {$fallen + 2e-6}] $enabled]}]]
+            set settled [expr {$fallen + min(2e-6, ($enabled - $fallen) / 2.0)}]
+            puts [format "v1_asleep_mv = %.3f" [expr {1e3 * [peak_difference $record x1p x1n $settled $enabled]}]]
+            puts [format "v2_asleep_mv = %.3f" [expr {1e3 * [peak_difference $record x2p x2n $settled $enabled]}]]
             puts "wakeup_cycles = [cycles_after $record $enabled $input]"
         }
         clock_stop {
@@ -234,9 +251,6 @@ proc modes::figures {case folder} {
         }
         bounce {
             lassign [dac_edges $record] opens closes bits
-            set opens [lrange $opens 20 end]
-            set closes [lrange $closes 20 end]
-            set bits [lrange $bits 20 end]
             set widths [lmap o $opens c $closes {expr {$c - $o}}]
             puts [format "opening_isi_ps = %.2f" [expr {1e12 * [isi $opens $bits]}]]
             puts [format "width_isi_ps = %.2f" [expr {1e12 * [isi $widths $bits]}]]
@@ -277,19 +291,78 @@ proc modes::verdict {value limit} {
     return "missed"
 }
 
-proc modes::run {} {
+# again: indices of the cases to run; the others keep their last logs. An
+# empty list runs every case.
+proc modes::run {{again {}}} {
     variable config
     variable output
     variable corners
-    set sections {}
-    set failures 0
+    variable parallel
+    set folder build/modes
+    file mkdir $folder
+
+    # Cases run a few at a time, each into a folder of its own, because the
+    # default output folder is emptied by every run.
+    set jobs {}
+    set index 0
     foreach case [cases] {
         lassign $case name bench at figures
-        set command [list signoff sim $config $bench --corner [join $corners ,]]
+        set out [file join $folder $index]
+        set command [list signoff sim $config $bench --corner [join $corners ,] --out $out]
         if {$at ne ""} {
             lappend command --at $at
         }
-        lassign [echo_run $command] command status minutes lines
+        lappend jobs [list $index $case $command [file join $folder $index.log]]
+        incr index
+    }
+    set running {}
+    set finished [dict create]
+    set pending {}
+    foreach job $jobs {
+        lassign $job index case command log
+        if {[llength $again] == 0 || $index in $again} {
+            lappend pending $job
+        } elseif {![file readable $log]} {
+            error "no log $log of an earlier run"
+        } else {
+            dict set finished $index kept
+        }
+    }
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $pending] && [llength $running] < $parallel} {
+            lassign [lindex $pending 0] index case command log
+            set pending [lrange $pending 1 end]
+            puts "modes: $command"
+            set ids [exec sh -c "start=\$(date +%s); [join $command] > $log 2>&1; echo \"exit status \$?\" >> $log; echo \"seconds \$((\$(date +%s) - start))\" >> $log" &]
+            lappend running [list $ids $index [clock seconds]]
+        }
+        after 5000
+        set still {}
+        foreach job $running {
+            lassign $job ids index started
+            if {![process_alive $ids]} {
+                dict set finished $index done
+            } else {
+                lappend still $job
+            }
+        }
+        set running $still
+    }
+
+    set sections {}
+    set failures 0
+    foreach job $jobs {
+        lassign $job index case command log
+        lassign $case name bench at figures
+        set time "time not recorded"
+        set channel [open $log r]
+        set lines [split [read $channel] \n]
+        close $channel
+        set status unknown
+        regexp -line {^exit status (\d+)$} [join $lines \n] -> status
+        if {[regexp -line {^seconds (\d+)$} [join $lines \n] -> seconds]} {
+            set time [format "%.1f minutes" [expr {$seconds / 60.0}]]
+        }
         set rows {}
         foreach corner $corners {
             set found ""
@@ -318,7 +391,7 @@ proc modes::run {} {
             }
             lappend rows "- $corner: [join $cells {, }]"
         }
-        lappend sections [list $name $at $command $status $minutes $rows]
+        lappend sections [list $name $at $command $status $time $rows]
     }
 
     set channel [open $output w]
@@ -330,13 +403,13 @@ proc modes::run {} {
     puts $channel "the other cells as schematics, on the corners of datasheet/runs.toml. A"
     puts $channel "figure is marked met or missed where the design gives it a limit."
     foreach section $sections {
-        lassign $section name at command status minutes rows
+        lassign $section name at command status time rows
         set title [string trim "$name $at"]
         puts $channel ""
         puts $channel $title
         puts $channel [string repeat - [string length $title]]
         puts $channel ""
-        puts $channel "Command: \`\`$command\`\` (exit status $status, [format %.1f $minutes] minutes)"
+        puts $channel "Command: \`\`$command\`\` (exit status $status, $time)"
         puts $channel ""
         puts $channel [join $rows \n]
     }
@@ -359,6 +432,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 1
         }
         exit 0
+    }
+    if {[lindex $argv 0] eq "again"} {
+        exit [expr {[modes::run [lrange $argv 1 end]] > 0}]
     }
     exit [expr {[modes::run] > 0}]
 }

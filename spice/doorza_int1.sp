@@ -35,9 +35,9 @@ xc1n4 sumn outn sky130_fd_pr__cap_mim_m3_1 w=28.38 l=28.38 mf=1
 * The summing nodes are ports for benches that hold the operating point with a
 * servo across each capacitor; the modulator leaves them open.
 .subckt doorza_int1 vinp vinn outp outn sump sumn vrefp vrefn up upb dn dnb
-+ join joinb rst rstb vcm ibias vdd vss
++ join joinb rst vcm ibias vdd vss
 xpassives vinp vinn outp outn sump sumn headp headn vss doorza_int1_passives
 xota sumn sump outp outn vcm cms cms ibias vdd vss doorza_ota
 xdac headp headn vrefp vrefn up upb dn dnb join joinb vss doorza_dac
-xreset sump outp sumn outn rst rstb vdd vss doorza_reset
+xreset sump outp sumn outn rst vss doorza_reset
 .ends doorza_int1

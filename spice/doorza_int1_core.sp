@@ -4,11 +4,11 @@
 * separate ports, so the stability bench can open both loops. The drawn cell
 * has no ideal elements, so the estimated wire loads live here.
 .subckt doorza_int1_core vinp vinn outp outn sump sumn gatep gaten cms cmg
-+ vrefp vrefn up upb dn dnb join joinb rst rstb vcm ibias vdd vss
++ vrefp vrefn up upb dn dnb join joinb rst vcm ibias vdd vss
 xpassives vinp vinn outp outn sump sumn headp headn vss doorza_int1_passives
 xota gatep gaten outp outn vcm cms cmg ibias vdd vss doorza_ota
 xdac headp headn vrefp vrefn up upb dn dnb join joinb vss doorza_dac
-xreset sump outp sumn outn rst rstb vdd vss doorza_reset
+xreset sump outp sumn outn rst vss doorza_reset
 
 * estimated wire loads
 cw_sump sump vss 30f

@@ -2,7 +2,7 @@
 
 * OPEN CORE
 .subckt doorza_int2_core vinp vinn outp outn sump sumn gatep gaten cms cmg
-+ vrefp vrefn up upb dn dnb join joinb rst rstb vcm ibias vdd vss
++ vrefp vrefn up upb dn dnb join joinb rst vcm ibias vdd vss
 
 * input resistors, 3 x 78.125 kOhm units a side
 xr2p1 vinp r2p_a vss sky130_fd_pr__res_high_po w=1 l=239.34
@@ -35,7 +35,7 @@ xc2n4 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
 
 xota gatep gaten outp outn vcm cms cmg ibias vdd vss doorza_ota
 xdac headp headn vrefp vrefn up upb dn dnb join joinb vss doorza_dac
-xreset sump outp sumn outn rst rstb vdd vss doorza_reset
+xreset sump outp sumn outn rst vss doorza_reset
 
 * estimated wire loads
 cw_sump sump vss 30f
@@ -48,7 +48,7 @@ cw_headn headn vss 20f
 
 * CLOSED INTEGRATOR
 .subckt doorza_int2 vinp vinn outp outn vrefp vrefn up upb dn dnb join joinb
-+ rst rstb vcm ibias vdd vss
++ rst vcm ibias vdd vss
 xcore vinp vinn outp outn sump sumn sumn sump cms cms vrefp vrefn up upb dn dnb
-+ join joinb rst rstb vcm ibias vdd vss doorza_int2_core
++ join joinb rst vcm ibias vdd vss doorza_int2_core
 .ends doorza_int2

@@ -2,9 +2,9 @@
 .subckt doorza_modulator vinp vinn clk en vrefp vrefn dout vdd vss
 
 xint1 vinp vinn x1p x1n sum1p sum1n vrefp vrefn up upb dn dnb join joinb rst
-+ rstb vcm ibias1 vdd vss doorza_int1
-xint2 x1p x1n x2p x2n vrefp vrefn up upb dn dnb join joinb rst rstb vcm ibias2
-+ vdd vss doorza_int2
++ vcm ibias1 vdd vss doorza_int1
+xint2 x1p x1n x2p x2n vrefp vrefn up upb dn dnb join joinb rst vcm ibias2 vdd
++ vss doorza_int2
 xcmp x2p x2n ck q qb vdd vss doorza_comparator
 xlogic clk en q qb ck up upb dn dnb join joinb rst rstb dout vrefp vdd vss
 + doorza_rz_logic
@@ -25,5 +25,4 @@ cw_q q vss 10f
 cw_qb qb vss 10f
 cw_vcm vcm vss 40f
 cw_rst rst vss 20f
-cw_rstb rstb vss 20f
 .ends doorza_modulator
