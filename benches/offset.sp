@@ -38,7 +38,10 @@ vq q 0 pulse(0 {vdd} {period/4+3n} 0.2n 0.2n {period-0.2n} {2*period})
 vqb qb 0 pulse({vdd} 0 {period/4+3n} 0.2n 0.2n {period-0.2n} {2*period})
 
 xbias vdd vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
-xlogic clk vdd q qb ck up upb dn dnb join joinb logic_rst logic_rstb dout vrp vdd 0
+* en rises 1 ns into the run, so the operating point finds the enable
+* flip-flop cleared rather than in either state of its hold loop
+ven en 0 pwl(0 0 1n 0 2n {vdd})
+xlogic clk en q qb ck up upb dn dnb join joinb logic_rst logic_rstb dout vrp vdd 0
 + doorza_rz_logic
 xint1 vip vin x1p x1n sum1p sum1n sum1n sum1p cms1 cms1 vrp vrn up upb dn dnb
 + join joinb rst vcm ibias1 vdd 0 doorza_int1_core
