@@ -57,11 +57,16 @@ Pins
      - doorza_modulator
      - in
      - references, 1.3 V and 0.5 V
+   * - en
+     - doorza_modulator
+     - in
+     - 1 converts, 0 powers the macro down; static, 0 to vdd
    * - dout
      - doorza_modulator
      - out
-     - NRZ bit, 1 for a positive input, valid from Td after the rising clock
-       edge to the next rising edge
+     - NRZ bit, 1 for a positive input, valid from a few ns after the
+       rising clock edge to the next rising edge, and 0 while the macro
+       sleeps
    * - vdd, vss
      - doorza_modulator
      - supply

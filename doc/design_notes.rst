@@ -250,3 +250,43 @@ Power-down
   (local interconnect spacing) in KLayout and Magic: its pad was centred on
   the top of the generator's tap ring and left a 0.04 um notch at the ring's
   inner edge. The contact moved 0.1 um outward onto the ring's side.
+- The reset switches were first lvt transmission gates closed for the whole
+  sleep. After a supply ramp with en low, the unbiased OTAs' second-stage
+  pfets drifted on and held both integrator outputs at vdd, and the closed
+  gate let that drive the input through R1: 7.9 uA at tt and 17 uA at
+  ff_hot (``modes_ramp`` runs of the first cut). With vdd at 0 the gate's
+  pfet, its well on vdd, was on with its gate at 0 V and let a driven input
+  forward-bias the well: 5.2 uA flowed out of the macro into vdd at tt. Each
+  switch is now one lvt nfet, and the shorts close only while en is high and
+  the enable flip-flop has not yet set (rstb is a NAND of en and the flop's
+  complement), from en rising to the first falling clock edge.
+- With the shorts open, the same railed OTA outputs still reach the second
+  DAC's heads through R2 and Rd2 and forward-bias the head switches' wells
+  on vrefp, so vdd current flows into vrefp while the macro sleeps after a
+  power-up with en low (0.34 uA at tt, 1.94 uA at ff_hot, ``modes_ramp``).
+  After en falls from conversion the outputs stay near mid-rail for the
+  20 us that the row reads (``powerdown`` bench). The fix is a sleep clamp
+  inside the OTA that holds the second-stage gates at vdd; it changes the
+  drawn cell and is not built yet, so the case stands on the pending list.
+- With vdd at 0 the head switches' gates can only sit at vrefp, and the lvt
+  head switches then leak from vrefp at ff_hot (about 1.7 uA each). Part of
+  that current reaches vdd through the first OTA's output pfets by way of
+  the heads, Rd2 and R2 (``modes_vdd_off`` and a scratch run with the input
+  at 0 V). It stands on the pending list; the fix would be head switches of
+  a higher threshold with more width, or a gate rail above vrefp.
+- The offset bench's read-back of 3 mV read -2.81 mV once the logic had its
+  enable flip-flop. With en tied high the operating point left the
+  flip-flop in either state of its hold loop, and the two runs of the bench
+  started differently. The bench now steps en 1 ns into the run, so the
+  flip-flop starts cleared, and the read-back gives -3.01 mV.
+- The driver-supply switch of the upb and dnb drivers (an hvt pfet from vdd)
+  was first 60/0.15 um. It was lengthened to 90/0.5 um against its leakage
+  with vdd down, which made no difference at ff_hot (9.5 uA from vrefp
+  either way, scratch run), because the leakage is the head switches'.
+- The flip-flop that retimed dout on the rising edge of join gave the
+  right bits in the schematic loop, but in the loop with the drawn first
+  integrator its output differed from the latch's bit on many cycles, and
+  the DC error read 42 % FS at tt, 4 % at ss_cold and 0 at ff_hot (a CI run
+  on a clean clone, and a 30-period debug run that saved q beside dout).
+  The cause is not found yet. dout is now q gated by en_sync, which the same
+  debug run confirms bit for bit, and the flip-flop drives nothing.

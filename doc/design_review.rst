@@ -258,3 +258,104 @@ Review of the plan for the drawn integrator, the model and the decimator
        adds all-ones, all-zeros and overload streams against a wide-integer
        reference.
      - ``decimator`` bench; its planted fault of 18-bit sums is caught
+
+Review of the signed-off modulator
+----------------------------------
+
+The signed-off netlists, the drawn first integrator and the model's fitted
+parameters were read, and the whole design was read as a designer would.
+These findings concern the power modes; V7 and V8 (capacitor trim and the
+transistor spectra) are not built yet and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V6
+     - The DAC's pfet switches had their n-well on vdd and a source or drain
+       on vrefp or a head. With vrefp up and vdd at 0 the well diode
+       conducted about 3.4 mA from vrefp into vdd at tt.
+     - high
+     - Every pfet of both DACs (head switches and the joining gate's pfet)
+       has its n-well on vrefp. In the drawn cell their wells are tied to the
+       vrefp line and are 33 um from the nearest vdd well.
+     - LVS of the drawn cell (a scratch GDS with the wells left on vdd fails
+       on the pfet bodies); ``modes_vdd_off`` run (``make modes``)
+   * - V9
+     - dout switched a few ns after the rising edge, while the Td delay line
+       timed the window's opening, so with a real supply the opening moved on
+       the cycles where the bit changed.
+     - medium
+     - The delay line has its own RC-filtered supply (623 Ohm and about
+       3.1 pF). A flip-flop that retimes dout on the rising edge of join was
+       drawn, but it misread bits in the loop with the drawn first
+       integrator, so dout is q gated by en_sync again and the retiming is
+       not built. It stands on the pending list.
+     - ``modes_bounce`` run, 1 nH and 0.5 Ohm in vdd and vss and 0.5 pF on
+       dout (``make modes``), not yet recorded on the final netlists
+   * - V10
+     - There was no way to power the macro down, and with the clock stopped
+       high the DAC kept its current and both integrators railed with
+       nothing to reset them.
+     - high
+     - The en pin: bias and start-up off, ibias1 and ibias2 at vss, the
+       divider cut, the clock gated at the logic's input, the window closed,
+       dout held at 0, and the integrating capacitors shorted from en rising
+       until the first falling clock edge. The start-up is level-sensitive,
+       so it fires whenever en is high and the core is off.
+     - rows ``off_current`` and ``wakeup`` (``powerdown`` bench) and the
+       planted fault of the divider cut; mode runs (``make modes``)
+
+Review of the plan for the modes
+--------------------------------
+
+The plan for the power modes was read against the netlists and the last
+sign-off run's logs, by reading and arithmetic. N1 and N2 concern the
+capacitor trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - N3
+     - An off current read by a sense source between the 10 nF bypass and
+       the pin rings under the trapezoidal rule by 40 % of a 1 uA row, and
+       vrefn had no sense.
+     - medium
+     - The power-down deck reads each reference in its own source on the far
+       side of the 100 Ohm, averages over 16 whole clock periods and
+       integrates by Gear's method. The figure sums the pins' magnitudes,
+       because a divider current from vrefp into vrefn cancels in a signed
+       sum.
+     - ``powerdown`` bench; read-back test ``test_powerdown_readback.tcl``
+       (a 0.5 uA load on vrefp must read back within 0.05 uA)
+   * - N4
+     - A stopped clock does not hold the integrators, and shorts released at
+       en rising before the clock starts let the input rail them.
+     - medium
+     - en is taken into the clock domain by a flip-flop on the falling clock
+       edge, so the shorts release and the first window opens on clock
+       edges after en rises. The datasheet states that a stop in either
+       phase loses the state, with the recovery after a 50 us stop.
+     - ``modes_wake`` (clock starting 20 us after en, with +0.3 V applied)
+       and ``modes_clock_stop`` runs (``make modes``)
+   * - N5
+     - With vdd at 0 every gate driven from the logic is at 0 V, so pfets
+       with their wells on vrefp would turn on and pass about 7 uA.
+     - high
+     - The last drivers of upb and dnb are supplied from a rail that is vdd
+       while vdd is up and vrefp when it is down, so the head switches are
+       off either way; the divider is cut by an nfet whose gate is in the
+       vdd domain. The joining gate's pfet is driven from vdd: with vdd at 0
+       it joins the two heads, which carries no reference current.
+     - ``modes_vdd_off`` run at tt, ss_cold and ff_hot (``make modes``)

@@ -196,6 +196,12 @@ proc modes::figures {case folder} {
             set first [lindex [crossings_of $record clk rise] 0]
             puts [format "v1_before_clock_mv = %.3f" [expr {1e3 * [peak_difference $record x1p x1n $enabled $first]}]]
             puts [format "v2_before_clock_mv = %.3f" [expr {1e3 * [peak_difference $record x2p x2n $enabled $first]}]]
+            set t [expr {$first - 1e-9}]
+            foreach name {1 2} {
+                set p [wave::at $times [dict get $record x${name}p] $t]
+                set n [wave::at $times [dict get $record x${name}n] $t]
+                puts [format "v${name}_at_clock_mv = %.3f" [expr {1e3 * abs($p - $n)}]]
+            }
             puts "wakeup_cycles = [cycles_after $record $enabled $input]"
         }
         sleep {
@@ -266,7 +272,7 @@ proc modes::figures {case folder} {
 # case, bench, the --at setting or "", and each figure's limit {min|max value} or {}
 proc modes::cases {} {
     return {
-        {wake modes_wake "" {wakeup_cycles {max 200} v1_before_clock_mv {} v2_before_clock_mv {}}}
+        {wake modes_wake "" {wakeup_cycles {max 200} v1_at_clock_mv {} v2_at_clock_mv {} v1_before_clock_mv {} v2_before_clock_mv {}}}
         {sleep modes_sleep t_sleep=20u {wakeup_cycles {max 200} dout_low_ns {} v1_asleep_mv {} v2_asleep_mv {}}}
         {sleep modes_sleep t_sleep=1u {wakeup_cycles {max 200} dout_low_ns {} v1_asleep_mv {} v2_asleep_mv {}}}
         {clock_stop modes_clock_stop stop_high=1 {recovery_cycles {} v1_stopped_peak_v {} v2_stopped_peak_v {}}}

@@ -162,9 +162,8 @@ proc wave::mean {times values t0 t1} {
 
 # BITS OF A CLOCKED OUTPUT
 # Rising clock edges at mid-swing, and the output read three quarters of a
-# period after each edge as 0 or 1. dout changes about 10 ns after the window
-# closes, so the read falls between that and the next edge. Returns
-# {rises bits}.
+# period after each edge as 0 or 1, clear of the window's closing edge.
+# Returns {rises bits}.
 proc wave::bits {times clock output} {
     set high [tcl::mathfunc::max {*}$clock]
     set low [tcl::mathfunc::min {*}$clock]

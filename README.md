@@ -240,7 +240,8 @@ made it.
 | vinp, vinn | in | +-0.8 V differential full scale, common mode 0.9 V |
 | clk | in | 2.048 MHz, duty 50 +- 0.5 %, 0 to vdd |
 | vrefp, vrefn | in | 1.3 V and 0.5 V, source impedance of 100 Ohm or less with a bypass capacitor |
-| dout | out | NRZ bit, 1 for positive input, valid from Td after the rising clock edge to the next rising edge |
+| en | in | 1 converts, 0 powers the macro down; static, 0 to vdd |
+| dout | out | NRZ bit, 1 for positive input, valid from a few ns after the rising clock edge to the next rising edge; 0 while asleep |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 The reference limit matters because each window draws 3.2 uA through the first
@@ -252,7 +253,7 @@ times. The pulse width is the clock's high time, so duty error is gain error.
 
 | folder | content |
 |---|---|
-| cells | xschem leaf cells (doorza_ota, doorza_comparator, doorza_rz_logic, doorza_dac, doorza_bias), drawn by hand and the sources of their netlists |
+| cells | xschem leaf cells (doorza_ota, doorza_comparator, doorza_rz_logic, doorza_dac, doorza_bias, doorza_reset), drawn by hand and the sources of their netlists |
 | spice | integrators and modulator as SPICE subcircuits; doorza_int1 is the drawn cell's LVS schematic, doorza_int1_core its open form for the block benches |
 | layout | the Magic script that draws doorza_int1 and the script of its picture |
 | model | the real-number model of the modulator and its testbench |
@@ -285,7 +286,7 @@ failures all stand on the pending list ends in `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the cells, draws the first integrator and runs the loop at tt, printing bit density, loop delay and supply current |
+| `make` | netlists the cells, draws the first integrator and runs the loop at tt, printing bit density, loop delay and supply current; it says so first, and takes about 4 minutes |
 | `make layout` | `build/gds/doorza_int1.gds` from `layout/doorza_int1.tcl` |
 | `make extract` | the flat extracted netlist of doorza_int1 in `build/extracted` |
 | `make test` | unit tests of the project's measurements, then the whole `signoff run` of `signoff/doorza_int1.toml` and of `signoff/doorza.toml` |
@@ -296,6 +297,7 @@ failures all stand on the pending list ends in `SIGNOFF OPEN`.
 | `make model-plot` | the model bench at the three corners, then `doc/model_sndr.png` and `doc/model_spectrum.png` |
 | `make dc-transfer` | the DC transfer run of the extracted loop, written to `doc/dc_transfer.rst` (outside CI) |
 | `make overload` | the overload recovery run of the extracted loop, written to `doc/overload.rst` (outside CI) |
+| `make modes` | the power-mode cases of the extracted loop at three corners, written to `doc/modes.rst` (outside CI) |
 | `make plot-loop-gain` | `doc/ota1_loop_gain.png` from the ota1 bench's circuit at tt |
 | `make pending` | prints the pending list |
 
