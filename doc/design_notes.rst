@@ -290,3 +290,28 @@ Power-down
   on a clean clone, and a 30-period debug run that saved q beside dout).
   The cause is not found yet. dout is now q gated by en_sync, which the same
   debug run confirms bit for bit, and the flip-flop drives nothing.
+- Drivers of upb and dnb supplied from vrefp failed at ff_hot in a variant
+  of the logic: an lvt head switch with vrefp on its gate leaks about
+  1.7 uA, and vdd pfets with 1.3 V on their gates leak 9 to 22 uA each (logic
+  vdd current 33.5 uA against 4.6 uA). The drivers now run from a rail that
+  is vdd through an hvt pfet while vdd is up and vrefp when it is down.
+- joinb on that switched rail drew a crowbar current in a dip of vdd to
+  0.6 V, because join then sits at 0.6 V; the rail sagged to 1.04 V and the
+  heads conducted 5 to 10 uA. joinb is driven from vdd again.
+- Minimum-length pfet_01v8 leaks about 52 nA per um at ff and 85 C, so the
+  logic first leaked 1.1 uA asleep. Devices that are off while asleep are
+  0.17 um long with 20 % more width, or hvt; the logic then leaks 87 nA at
+  ff_hot.
+- pfet_01v8_hvt at W = 0.42 um, L = 0.5 um leaks 18 nA at ss and -40 C in
+  the kit's model; W = 0.5 um is clean.
+- Lengthening the window's last stages to 0.17 um made the pulse 0.13 ns
+  longer at ss_cold. The stage before the window stays at 0.15 um and the
+  window's own pfet is hvt, which keeps the width within 0.03 ns of the
+  old logic at every corner.
+- The delay line's supply resistor at 1.31 kOhm moved the closing edge by
+  0.21 ns; 623 Ohm is the final value. A pfet_01v8 vdd-off detector
+  flipped at 0.6 V at ss_cold; an lvt pfet with a 2 um nfet stays high
+  through a 0.6 V dip.
+
+(The figures in the notes above on the logic are from block benches and
+scratch decks of the logic at the corners named, on the schematic.)

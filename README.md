@@ -74,11 +74,22 @@ simulated:
 | SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | -0.45 | -0.22 | -0.01 | 1 |
 | model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.027 | 0.067 | 0.024 | 1 |
 | model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.661 | 0.618 | 0.500 | |
+| off current, vdd + vrefp + vrefn, en low (uA), project row | powerdown | extracted | 0.0026 | | | 1 |
+| wake-up after en rises (cycles), project row | powerdown | extracted | 0 | | | 200 |
 | decimator testbench failures | decimator | RTL | 0 | | | 0 |
 | decimator outputs unknown after reset | decimator | RTL | 0 | | | 0 |
 | decimator route violations | flow | layout | 0 | | | 0 |
 | decimator setup slack, slow / fast Liberty (ns) | flow | layout | 386.77 / 387.70 | | | 0 |
 | decimator hold slack, slow / fast Liberty (ns) | flow | layout | 0.580 / 0.152 | | | 0 |
+
+The power-down rows are the project's own and come from the CI run of
+commit 3120157, which also passed every other row at every corner; their
+ss_cold and ff_hot figures were passed by that run and are not copied here.
+In that run the supply current at tt read 88.26 uA and the DC error at
+ss_cold 1 % FS; the other figures in this table are from the run before the
+power-down work. What is still open in the power modes (a retimed dout, the
+sleep after a power-up with en low, the vdd-off leakage at ff_hot and the
+mode runs of `make modes`) is listed in `signoff/pending`.
 
 The drawn first integrator has zero DRC errors in KLayout's and Magic's full
 rules and matches its schematic in LVS. With it extracted in the loop, the
