@@ -9,6 +9,9 @@ Doorza comparator decision time against the window delay Td
 .param overdrive=1m
 
 vdd vdd 0 {vdd}
+* en steps up after the operating point, so the enable flip-flop starts
+* cleared and sets on the first falling clock edge
+ven en 0 pwl(0 0 1n {vdd})
 vclk clk_src 0 pulse(0 {vdd} {period/4} 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
 
@@ -20,7 +23,7 @@ rinn inn_src inn 10k
 
 xcmp inp inn ck q qb vdd 0 doorza_comparator
 vrp vrp 0 {vrefp}
-xlogic clk vdd q qb ck up upb dn dnb join joinb rst rstb dout vrp vdd 0
+xlogic clk en q qb ck up upb dn dnb join joinb rst rstb dout vrp vdd 0
 + doorza_rz_logic
 
 * DAC switch gates of both integrators as the load
@@ -40,8 +43,8 @@ let t4 = 3.25 * 488.28125e-9
 let t5 = 4.25 * 488.28125e-9
 tran 0.02n $&tstop 0 0.1n
 let level = 0.5 * v(vdd)[0]
-meas tran td3 trig v(clk) val=$&level rise=3 targ v(xlogic.window_delay) val=$&level rise=3
-meas tran td4 trig v(clk) val=$&level rise=4 targ v(xlogic.window_delay) val=$&level rise=4
+meas tran td3 trig v(clk) val=$&level rise=3 targ v(xlogic.window_delay) val=$&level rise=1 td=$&t3
+meas tran td4 trig v(clk) val=$&level rise=4 targ v(xlogic.window_delay) val=$&level rise=1 td=$&t4
 meas tran q3 trig v(clk) val=$&level rise=3 targ v(q) val=$&level cross=1 td=$&t3
 meas tran q4 trig v(clk) val=$&level rise=4 targ v(q) val=$&level cross=1 td=$&t4
 meas tran q5 trig v(clk) val=$&level rise=5 targ v(q) val=$&level cross=1 td=$&t5

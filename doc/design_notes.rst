@@ -148,6 +148,17 @@ Drawn first integrator
   ss_cold and not committed, read 26.0 uVrms, so the bias block accounts for
   most of the difference. The models configuration's noise row therefore
   stays the one that covers the whole chain.
+- The extracted first integrator carries about 0.29 pF across C1 that is
+  not on silicon. Magic counts the metal4-over-metal3 overlap term
+  (0.084 fF/um2 in its extraction rules) between the two plates of every
+  MIM unit, although the top plate lies between those layers and screens
+  that field. Single cap_mim_m3_1 units drawn by the kit's generator and
+  extracted on their own with the sign-off's settings (capacitance only,
+  cthresh 0) carry 9.5, 35.8, 70.9 and 139 fF between their plates beside
+  the device at 10, 20, 28.38 and 40 um a side, so four 28.38 um units a
+  side give 0.28 pF. C1 and C2 are drawn at their design value and never
+  reduced by this term, because a C1 made smaller by it would be about 6 %
+  small on silicon while a drawn C2 would carry the same term.
 
 Model
 -----
