@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/doorza.toml
 
-.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot model-plot dc-transfer overload modes plot-loop-gain crossings pending clean
+.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot model-plot dc-transfer overload modes sleep-settling plot-loop-gain crossings pending clean
 
 all: loop
 
@@ -83,6 +83,11 @@ overload: netlists layout
 # Power-mode cases of the extracted loop at three corners
 modes: netlists layout
 	tclsh scripts/modes.tcl
+
+# Sleep current after a power-up with en low and after en falls, at three
+# corners, beside the CI bench's rest figure
+sleep-settling: netlists layout
+	tclsh scripts/sleep_settling.tcl
 
 plot-loop-gain: netlists
 	tclsh scripts/plot_loop_gain.tcl

@@ -1,10 +1,10 @@
-Doorza power-down: off current and wake-up
+Doorza power-down: wake-up
 * One modulator at +0.3 V DC. It converts until en falls in the ninth
-* period, sleeps with the clock running, and en rises again in the 69th
-* period, during the clock's high phase. The off current is each pin's mean
-* over 16 whole periods from the first rising edge 20 us after en falls. The
-* wake-up is counted by scripts/powerdown_figures.tcl over the 400 periods
-* after the first rising edge that follows en.
+* period, sleeps for 16 periods with the clock running, and en rises again
+* in the 25th period, during the clock's high phase. The wake-up is counted
+* by scripts/powerdown_figures.tcl over the 400 periods after the first
+* rising edge that follows en. The off current is read at rest by
+* benches/sleep.sp.
 
 .include spice/doorza_int1.sp
 .include spice/doorza_int2.sp
@@ -14,12 +14,10 @@ Doorza power-down: off current and wake-up
 .param vcm_in=0.9
 .param vin_dc=0.3
 .param t_fall={8.5*period}
-.param t_rise={68.6*period}
-* vrefp_load puts a known current on the vrefp pin for the read-back test
-.param vrefp_load=1e15
+.param t_rise={24.6*period}
 
-* The bypass loops ring from step to step under the trapezoidal rule by far
-* more than the currents read here.
+* Gear, as in the mode runs outside CI, because the bypass loops ring from
+* step to step under the trapezoidal rule
 .options method=gear
 
 * CLOCK AND ENABLE
@@ -29,13 +27,10 @@ ven en_src 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall+1n} 0 {t_rise} 0 {t_rise+1n} {vd
 ren en_src en 50
 
 * SUPPLY, REFERENCES AND INPUT
-* Each reference current is read in its own source, on the far side of the
-* 100 Ohm from the pin and its bypass.
 vdd vdd 0 {vdd}
 vrp vrp_src 0 {vrefp}
 rrp vrp_src vrp 100
 crp vrp 0 10n
-rload vrp 0 {vrefp_load}
 vrn vrn_src 0 {vrefn}
 rrn vrn_src vrn 100
 crn vrn 0 10n
@@ -48,7 +43,7 @@ xmod vip vin clk en vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9
 
-.save v(clk) v(dout) v(en) i(vdd) i(vrp) i(vrn)
+.save v(clk) v(dout) v(en)
 
 .control
 set num_threads=1
@@ -56,21 +51,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 let period = 488.28125e-9
-let t_off0 = 50.25 * period
-let t_off1 = 66.25 * period
-let tstop = 470.1 * period
+let tstop = 426.1 * period
 tran 0.2n $&tstop 0 5n
-
-* OFF CURRENT
-meas tran vdd_mean avg i(vdd) from=$&t_off0 to=$&t_off1
-meas tran vrefp_mean avg i(vrp) from=$&t_off0 to=$&t_off1
-meas tran vrefn_mean avg i(vrn) from=$&t_off0 to=$&t_off1
-let off_vdd_na = 1e9 * abs(vdd_mean)
-let off_vrefp_na = 1e9 * abs(vrefp_mean)
-let off_vrefn_na = 1e9 * abs(vrefn_mean)
-let off_ua = 1e-3 * (off_vdd_na + off_vrefp_na + off_vrefn_na)
-print off_vdd_na off_vrefp_na off_vrefn_na off_ua
-
 wrdata powerdown.dat v(clk) v(dout) v(en)
 .endc
 .end
