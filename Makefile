@@ -45,17 +45,21 @@ build/extracted/doorza_int1.spice: $(LAYOUT_GDS) spice/doorza_int1.sp netlists
 # TESTS AND SIGN-OFF
 test: unit signoff
 
+# Each stage prints its wall time, which the README's CI figures quote
 unit: netlists extract
-	tclsh tests/all.tcl
+	@echo "tclsh tests/all.tcl"; start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+	    echo "make: unit tests took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Two targets, so that make -k runs both configurations whatever the first gives
 signoff: signoff-drawn signoff-loop
 
 signoff-drawn: netlists layout
-	signoff run signoff/doorza_int1.toml
+	@echo "signoff run signoff/doorza_int1.toml"; start=$$(date +%s); signoff run signoff/doorza_int1.toml; status=$$?; \
+	    echo "make: signoff/doorza_int1.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff-loop: netlists layout
-	signoff run $(CONFIG)
+	@echo "signoff run $(CONFIG)"; start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
+	    echo "make: $(CONFIG) took $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:
 	@cat signoff/pending
