@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {HEAD P SWITCHES} 60 -640 0 0 0.4 0.4 {}
-T {lvt, 224 Ohm at ss cold} 211 -392 0 0 0.2 0.2 {}
+T {lvt, 224 Ohm at ss cold, long against leakage with vdd down} 211 -392 0 0 0.2 0.2 {}
 T {226 Ohm at ss, 1.5 V} 211 -92 0 0 0.2 0.2 {}
 T {HEAD N SWITCHES} 880 -640 0 0 0.4 0.4 {}
 T {copy of MPP} 989 -392 0 1 0.2 0.2 {}
@@ -65,9 +65,9 @@ C {ipin.sym} 800 -270 0 1 {name=p10 sim_pinnumber=10 lab=joinb}
 C {lab_pin.sym} 280 -420 0 1 {name=l5 sig_type=std_logic lab=vrefp}
 C {iopin.sym} 280 -120 0 0 {name=p12 sim_pinnumber=11 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -420 0 0 {name=MPP
-L=0.35
-W=30
-nf=2
+L=0.75
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,9 +91,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -420 0 1 {name=MPN
-L=0.35
-W=30
-nf=2
+L=0.75
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -194,31 +194,40 @@ proc int1_capacitors {} {
 # left (MPP, MNP), headn side on the right (MNN, MPN), MNJ and MPJ on the axis.
 # Gates and references leave upwards, heads downwards to buses at y = 47.
 
-# Both source fingers to a reference line that rises at source_x, and the
-# drain down to the head bus at y = 47.
-proc switch_terminals {cx finger source_y drain_y source_x} {
-    foreach dx [list -$finger $finger] {
+# Source stripes (offsets from cx) to a reference line that rises at
+# source_x, drain stripes joined and taken down at cx to the head bus at
+# y = 47.
+proc switch_terminals {cx sources drains source_y drain_y source_x} {
+    foreach dx $sources {
         contact via1 [expr {$cx + $dx - 0.13}] $source_y [expr {$cx + $dx + 0.13}] [expr {$source_y + 0.4}]
     }
-    set left [expr {min($cx - $finger - 0.13, $source_x - 0.2)}]
-    set right [expr {max($cx + $finger + 0.13, $source_x + 0.2)}]
+    set left [expr {min($cx + [lindex $sources 0] - 0.17, $source_x - 0.2)}]
+    set right [expr {max($cx + [lindex $sources end] + 0.17, $source_x + 0.2)}]
     rect metal2 $left $source_y $right [expr {$source_y + 0.4}]
     rect metal2 [expr {$source_x - 0.2}] $source_y [expr {$source_x + 0.2}] 103.0
 
-    contact via1 [expr {$cx - 0.13}] $drain_y [expr {$cx + 0.13}] [expr {$drain_y + 0.4}]
+    foreach dx $drains {
+        contact via1 [expr {$cx + $dx - 0.13}] $drain_y [expr {$cx + $dx + 0.13}] [expr {$drain_y + 0.4}]
+    }
+    set left [expr {$cx + min([lindex $drains 0], 0) - 0.2}]
+    set right [expr {$cx + max([lindex $drains end], 0) + 0.2}]
+    rect metal2 $left $drain_y $right [expr {$drain_y + 0.4}]
     rect metal2 [expr {$cx - 0.2}] 47.0 [expr {$cx + 0.2}] [expr {$drain_y + 0.4}]
 }
 
+# The three vrefp stripes take the outside and the centre, so that headp and
+# headn carry only the two inner drain stripes.
 proc pmos_head_wires {cx cy side gate_x source_x} {
     # gate fingers joined over the top contacts, gate up on metal2
-    rect metal1 [expr {$cx - 0.475}] [expr {$cy + 7.705}] [expr {$cx + 0.475}] [expr {$cy + 7.935}]
-    rect metal1 [expr {$cx - 0.15}] [expr {$cy + 7.705}] [expr {$cx + 0.15}] [expr {$cy + 9.9}]
-    dot via1 $cx [expr {$cy + 9.6}] 0.26
-    rect metal2 [expr {$gate_x - 0.2}] [expr {$cy + 9.4}] [expr {$gate_x + 0.2}] 172.0
-    switch_terminals $cx 0.64 [expr {$cy + 4.5}] [expr {$cy - 4.9}] $source_x
+    rect metal1 [expr {$cx - 1.915}] [expr {$cy + 8.205}] [expr {$cx + 1.915}] [expr {$cy + 8.435}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy + 8.205}] [expr {$cx + 0.15}] [expr {$cy + 10.4}]
+    dot via1 $cx [expr {$cy + 10.1}] 0.26
+    rect metal2 [expr {$gate_x - 0.2}] [expr {$cy + 9.9}] [expr {$gate_x + 0.2}] 172.0
+    switch_terminals $cx {-2.08 0 2.08} {-1.04 1.04} [expr {$cy + 4.5}] [expr {$cy - 4.9}] $source_x
     # n-tap ring to the well bar
-    rect locali [expr {$cx + 0.6}] [expr {$cy + 8.245}] [expr {$cx + 1.2}] 90.9
-    contact mcon [expr {$cx + 0.815}] 90.2 [expr {$cx + 0.985}] 90.37
+    set x [expr {$cx + $side * 0.9}]
+    rect locali [expr {$x - 0.3}] [expr {$cy + 8.745}] [expr {$x + 0.3}] 90.9
+    contact mcon [expr {$x - 0.085}] 90.2 [expr {$x + 0.085}] 90.37
 }
 
 proc nmos_head_wires {cx cy side gate_x source_x} {
@@ -231,7 +240,7 @@ proc nmos_head_wires {cx cy side gate_x source_x} {
     rect metal1 [expr {min($xi, $xo)}] [expr {$cy - 4.39}] [expr {max($xi, $xo)}] [expr {$cy + 6.4}]
     contact via1 [expr {min($xi, $xo)}] [expr {$cy + 5.8}] [expr {max($xi, $xo)}] [expr {$cy + 6.2}]
     rect metal2 [expr {$gate_x - 0.2}] [expr {$cy + 5.7}] [expr {$gate_x + 0.2}] 172.0
-    switch_terminals $cx 0.48 [expr {$cy + 2.5}] [expr {$cy - 3.5}] $source_x
+    switch_terminals $cx {-0.48 0.48} {0} [expr {$cy + 2.5}] [expr {$cy - 3.5}] $source_x
     # p-tap ring to the vss rail
     rect locali [expr {$cx - 0.5}] [expr {$cy - 6.3}] [expr {$cx + 0.5}] [expr {$cy - 4.7}]
     contact mcon [expr {$cx - 0.085}] [expr {$cy - 6.1}] [expr {$cx + 0.085}] [expr {$cy - 5.93}]
@@ -239,8 +248,9 @@ proc nmos_head_wires {cx cy side gate_x source_x} {
 }
 
 proc int1_dac {} {
-    # vrefp switches: lvt, 30/0.35, keep Ron under 250 Ohm with 0.3 V overdrive at ss_cold
-    device dac_pmos_head sky130_fd_pr__pfet_01v8_lvt {w 15 l 0.35 nf 2 botc 0}
+    # vrefp switches: lvt, 64/0.75, Ron under 250 Ohm at ss_cold and little
+    # leakage into the heads while vdd is down and the gates sit at vrefp
+    device dac_pmos_head sky130_fd_pr__pfet_01v8_lvt {w 16 l 0.75 nf 4 botc 0}
     # vrefn switches: 16/0.15 for the same Ron
     device dac_nmos_head sky130_fd_pr__nfet_01v8 {w 8 l 0.15 nf 2}
     # joining gate: lvt pair conducts at 0.9 V on a 1.62 V supply

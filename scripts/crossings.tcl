@@ -2,6 +2,8 @@
 # Runs each block's shortest bench at the crossings of the specification's
 # ranges and writes doc/crossings.rst. Runs that fail are recorded too.
 
+source [file join [file dirname [info script]] verdict.tcl]
+
 set config crossings/crossings.toml
 set output doc/crossings.rst
 set process_crossings {ss_cold_rc_low ff_hot_low_rc_low ff_hot_low_rc_high ff_hot_rc_high}
@@ -33,20 +35,6 @@ set corner_text {
     tt                 "tt, 1.8 V, 27 C"
     ss_cold            "ss, 1.62 V, -40 C, resistors and capacitors high"
     ff_hot             "ff, 1.98 V, 85 C, resistors and capacitors low"
-}
-
-proc verdict {value limit} {
-    if {$limit eq ""} {
-        return ""
-    }
-    lassign $limit kind bound
-    if {![string is double -strict $value]} {
-        return "missed"
-    }
-    if {($kind eq "min" && $value >= $bound) || ($kind eq "max" && $value <= $bound)} {
-        return "met"
-    }
-    return "missed"
 }
 
 # RUNS

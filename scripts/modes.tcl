@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
 source [file join $here powerdown_figures.tcl]
+source [file join $here verdict.tcl]
 
 namespace eval modes {
     variable config datasheet/runs.toml
@@ -245,20 +246,21 @@ proc modes::figures {case folder} {
             foreach name {ivdd ivrefp ivrefn} {
                 set total [expr {$total + abs([mean_between $record $name $t0 $t1])}]
             }
-            puts [format "off_ua = %.5f" [expr {1e6 * $total}]]
+            puts [format "settle_ua = %.5f" [expr {1e6 * $total}]]
             puts [format "ibias1_mv = %.3f" [expr {1e3 * [largest_between $record ibias1 $t0 $t1]}]]
         }
         vdd_off {
-            puts [format "vrefp_vdd_off_na = %.3f" [expr {1e9 * abs([mean_between $record ivrefp 60e-6 100e-6])}]]
-            puts [format "vdd_out_vdd_off_na = %.3f" [expr {1e9 * [mean_between $record ivdd 60e-6 100e-6]}]]
-            puts [format "vrefp_dip_peak_ua = %.4f" [expr {1e6 * [largest_between $record ivrefp 150e-6 170e-6 -1]}]]
-            puts [format "vdd_out_dip_peak_ua = %.4f" [expr {1e6 * [largest_between $record ivdd 150e-6 170e-6]}]]
-            puts "recovery_cycles = [cycles_after $record 160.1e-6 $input]"
+            puts [format "vrefp_vdd_off_na = %.3f" [expr {1e9 * abs([mean_between $record ivrefp 300e-6 400e-6])}]]
+            puts [format "vdd_out_vdd_off_na = %.3f" [expr {1e9 * [mean_between $record ivdd 300e-6 400e-6]}]]
+            puts [format "vrefp_dip_peak_ua = %.4f" [expr {1e6 * [largest_between $record ivrefp 450e-6 470e-6 -1]}]]
+            puts [format "vdd_out_dip_peak_ua = %.4f" [expr {1e6 * [largest_between $record ivdd 450e-6 470e-6]}]]
+            puts "recovery_cycles = [cycles_after $record 460.1e-6 $input]"
         }
         bounce {
             lassign [dac_edges $record] opens closes bits
             set widths [lmap o $opens c $closes {expr {$c - $o}}]
             puts [format "opening_isi_ps = %.2f" [expr {1e12 * [isi $opens $bits]}]]
+            puts [format "closing_isi_ps = %.2f" [expr {1e12 * [isi $closes $bits]}]]
             puts [format "width_isi_ps = %.2f" [expr {1e12 * [isi $widths $bits]}]]
             puts [format "opening_mean_ns = %.3f" [expr {1e9 * [tcl::mathop::+ {*}$opens] / [llength $opens]}]]
         }
@@ -277,24 +279,10 @@ proc modes::cases {} {
         {sleep modes_sleep t_sleep=1u {wakeup_cycles {max 200} dout_low_ns {} v1_asleep_mv {} v2_asleep_mv {}}}
         {clock_stop modes_clock_stop stop_high=1 {recovery_cycles {} v1_stopped_peak_v {} v2_stopped_peak_v {}}}
         {clock_stop modes_clock_stop stop_high=0 {recovery_cycles {} v1_stopped_peak_v {} v2_stopped_peak_v {}}}
-        {supply_ramp modes_ramp "" {off_ua {max 1} peak_vdd_ma {} ibias1_mv {}}}
+        {supply_ramp modes_ramp "" {peak_vdd_ma {} ibias1_mv {max 100} settle_ua {}}}
         {vdd_off modes_vdd_off "" {vrefp_vdd_off_na {max 1000} vdd_out_vdd_off_na {max 1} vrefp_dip_peak_ua {} vdd_out_dip_peak_ua {} recovery_cycles {}}}
-        {bounce modes_bounce "" {opening_isi_ps {max 10} width_isi_ps {} opening_mean_ns {}}}
+        {bounce modes_bounce "" {opening_isi_ps {max 10} closing_isi_ps {max 10} width_isi_ps {} opening_mean_ns {}}}
     }
-}
-
-proc modes::verdict {value limit} {
-    if {$limit eq ""} {
-        return ""
-    }
-    lassign $limit kind bound
-    if {![string is double -strict $value]} {
-        return "missed"
-    }
-    if {($kind eq "min" && $value >= $bound) || ($kind eq "max" && $value <= $bound)} {
-        return "met"
-    }
-    return "missed"
 }
 
 # again: indices of the cases to run; the others keep their last logs. An

@@ -37,6 +37,15 @@ xota gatep gaten outp outn vcm cms cmg ibias vdd vss doorza_ota
 xdac headp headn vrefp vrefn up upb dn dnb join joinb vss doorza_dac
 xreset sump outp sumn outn rst vss doorza_reset
 
+* HOLD WITH VDD OFF
+* With vdd down the head switches of this DAC leak from vrefp through Rd2 and
+* R2 into the first OTA's outputs, whose pfets pass it on into vdd through
+* their drain-to-well diodes. The inputs are held at vss instead, by an
+* inverter on vrefp like the logic's.
+xmoffp vdd_off vdd vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffn vdd_off vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdp vinp vdd_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmholdn vinn vdd_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wire loads
 cw_sump sump vss 30f
 cw_sumn sumn vss 30f
