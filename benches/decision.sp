@@ -10,7 +10,9 @@ Doorza comparator decision time against the window delay Td
 
 vdd vdd 0 {vdd}
 * en steps up after the operating point, so the enable flip-flop starts
-* cleared and sets on the first falling clock edge
+* cleared and sets on the first falling clock edge. The comparator then
+* clocks from the second rising edge, and its first decisions still carry
+* its settling from the operating point, so the count starts at the fifth.
 ven en 0 pwl(0 0 1n {vdd})
 vclk clk_src 0 pulse(0 {vdd} {period/4} 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
@@ -37,17 +39,17 @@ cdout dout 0 50f
 
 .control
 set num_threads=1
-let tstop = 6.3 * 488.28125e-9
-let t3 = 2.25 * 488.28125e-9
-let t4 = 3.25 * 488.28125e-9
-let t5 = 4.25 * 488.28125e-9
+let tstop = 8.3 * 488.28125e-9
+let t3 = 4.25 * 488.28125e-9
+let t4 = 5.25 * 488.28125e-9
+let t5 = 6.25 * 488.28125e-9
 tran 0.02n $&tstop 0 0.1n
 let level = 0.5 * v(vdd)[0]
-meas tran td3 trig v(clk) val=$&level rise=3 targ v(xlogic.window_delay) val=$&level rise=1 td=$&t3
-meas tran td4 trig v(clk) val=$&level rise=4 targ v(xlogic.window_delay) val=$&level rise=1 td=$&t4
-meas tran q3 trig v(clk) val=$&level rise=3 targ v(q) val=$&level cross=1 td=$&t3
-meas tran q4 trig v(clk) val=$&level rise=4 targ v(q) val=$&level cross=1 td=$&t4
-meas tran q5 trig v(clk) val=$&level rise=5 targ v(q) val=$&level cross=1 td=$&t5
+meas tran td3 trig v(clk) val=$&level rise=5 targ v(xlogic.window_delay) val=$&level rise=1 td=$&t3
+meas tran td4 trig v(clk) val=$&level rise=6 targ v(xlogic.window_delay) val=$&level rise=1 td=$&t4
+meas tran q3 trig v(clk) val=$&level rise=5 targ v(q) val=$&level cross=1 td=$&t3
+meas tran q4 trig v(clk) val=$&level rise=6 targ v(q) val=$&level cross=1 td=$&t4
+meas tran q5 trig v(clk) val=$&level rise=7 targ v(q) val=$&level cross=1 td=$&t5
 let decide_1mv = max(max(q3, q4), q5)
 let td = max(td3, td4)
 
@@ -55,9 +57,9 @@ alterparam overdrive=0.1m
 reset
 tran 0.02n $&tstop 0 0.1n
 let level = 0.5 * v(vdd)[0]
-meas tran p3 trig v(clk) val=$&level rise=3 targ v(q) val=$&level cross=1 td=$&t3
-meas tran p4 trig v(clk) val=$&level rise=4 targ v(q) val=$&level cross=1 td=$&t4
-meas tran p5 trig v(clk) val=$&level rise=5 targ v(q) val=$&level cross=1 td=$&t5
+meas tran p3 trig v(clk) val=$&level rise=5 targ v(q) val=$&level cross=1 td=$&t3
+meas tran p4 trig v(clk) val=$&level rise=6 targ v(q) val=$&level cross=1 td=$&t4
+meas tran p5 trig v(clk) val=$&level rise=7 targ v(q) val=$&level cross=1 td=$&t5
 let td_ns = 1e9 * tran1.td
 let decide_1mv_ns = 1e9 * tran1.decide_1mv
 let decide_100uv_ns = 1e9 * max(max(p3, p4), p5)

@@ -17,6 +17,13 @@ ren en_src en 50
 vclk clk_src 0 pulse(0 {vdd} {period/4} 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
 
+* TIME STEPS ON THE WINDOW EDGES
+* Steps of up to 1 ns on the Td ramps move the window's edges by tens of ps,
+* and more steps are taken on cycles where the comparator switches, so the
+* error reads as a data-dependent delay. A source of breakpoints holds the
+* step under 0.05 ns around each clock edge until the heads have switched.
+.include benches/bounce_steps.sp
+
 .include benches/modes_body.sp
 .options reltol=1e-4
 
@@ -25,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-let tstop = 250.5 * 488.28125e-9
+let tstop = 100.5 * 488.28125e-9
 tran 0.05n $&tstop 0 1n
 wrdata modes.dat v(clk) v(dout) v(en) v(vdd_pin) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vdd) i(vrp) i(vrn) v(xmod.xint1.headp) v(xmod.xint1.headn) v(xmod.sum1p) v(xmod.sum1n) v(xmod.ibias1)
 .endc

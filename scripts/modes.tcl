@@ -286,7 +286,7 @@ proc modes::cases {} {
 }
 
 # again: indices of the cases to run; the others keep their last logs. An
-# empty list runs every case.
+# empty list runs every case, and "none" runs no case.
 proc modes::run {{again {}}} {
     variable config
     variable output
@@ -361,7 +361,7 @@ proc modes::run {{again {}}} {
         foreach corner $corners {
             set found ""
             foreach line $lines {
-                if {[regexp "^$bench $corner(?: \\S+)?: (.*)\$" $line -> body]} {
+                if {[regexp "^$bench ${corner}(?: \\S+)?: (.*)\$" $line -> body]} {
                     set found $body
                 }
             }
@@ -429,6 +429,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[lindex $argv 0] eq "again"} {
         exit [expr {[modes::run [lrange $argv 1 end]] > 0}]
+    }
+    # the record again from the logs of the last runs, running nothing
+    if {[lindex $argv 0] eq "report"} {
+        exit [expr {[modes::run none] > 0}]
     }
     exit [expr {[modes::run] > 0}]
 }
