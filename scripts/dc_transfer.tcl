@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 source [file join [file dirname [file normalize [info script]]] echo_run.tcl]
+source [file join [file dirname [file normalize [info script]]] rst_table.tcl]
 
 namespace eval dc_transfer {
     variable settle 50         ;# cycles before the count
@@ -143,35 +144,6 @@ proc dc_transfer::print_figures {directory corner} {
     puts [format "raw_error_pct = %.4f" [expr {100.0 * ($density - $target)}]]
     puts [format "v1_peak_v = %.4f" [dict get $figures swing1]]
     puts [format "v2_peak_v = %.4f" [dict get $figures swing2]]
-}
-
-# SIMPLE RST TABLE
-proc dc_transfer::table {header rows} {
-    set widths {}
-    foreach name $header {
-        lappend widths [string length $name]
-    }
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] $rows] {
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format "%-*s" $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {$row eq $header} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
 }
 
 # SWEEP
@@ -318,7 +290,7 @@ proc dc_transfer::record {command status minutes lines path} {
     puts $channel "sign must give the smallest."
     puts $channel ""
     if {[llength $summary]} {
-        puts $channel [table {corner "gain error (%)" "offset (% FS)" "offset (mV)" "largest error (% FS)" \
+        puts $channel [rst_table {corner "gain error (%)" "offset (% FS)" "offset (mV)" "largest error (% FS)" \
             "residual" "raw" "sign reversed"} $summary]
     } else {
         puts $channel "No corner has a fit."
@@ -331,7 +303,7 @@ proc dc_transfer::record {command status minutes lines path} {
         puts $channel [string repeat - [string length $corner]]
         puts $channel ""
         if {[llength $rows]} {
-            puts $channel [table $header $rows]
+            puts $channel [rst_table $header $rows]
         }
         foreach note $notes {
             puts $channel ""

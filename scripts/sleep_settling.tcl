@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 source [file join [file dirname [file normalize [info script]]] echo_run.tcl]
+source [file join [file dirname [file normalize [info script]]] rst_table.tcl]
 
 namespace eval sleep_settling {
     variable limit 1e-6         ;# A, the off-current row
@@ -133,32 +134,6 @@ proc sleep_settling::print_figures {directory case} {
     }
 }
 
-# SIMPLE RST TABLE
-proc sleep_settling::table {header rows} {
-    set widths [lmap name $header {string length $name}]
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] $rows] {
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format "%-*s" $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-        if {$row eq $header} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 # RESULT LINES
 # Lines of signoff sim such as "sleep_entry tt: peak_ua=1.2, settle_us=40"
 # become bench -> corner -> name -> value.
@@ -252,7 +227,7 @@ proc sleep_settling::record {runs results path} {
     puts $channel "reads it, in the reference sources. The CI bench's own figure is given"
     puts $channel "beside the power-up case."
     puts $channel ""
-    puts $channel [table {corner case "peak (uA)" "peak at (us)" "under 1 uA after (us)" \
+    puts $channel [rst_table {corner case "peak (uA)" "peak at (us)" "under 1 uA after (us)" \
         "rest, pins (uA)" "rest, sources (uA)" "CI bench (uA)"} $rows]
     puts $channel ""
     foreach corner $corners {
