@@ -22,32 +22,32 @@ ota1
 
 Command: ``signoff sim crossings/crossings.toml ota1 --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high,ss_cold_1v5`` (exit status 0)
 
-- ss_cold_rc_low: gain_db = 72.164 (met), ugb_mhz = 8.5985 (met), pm_deg = 90.154 (met), cm_pm_deg = 66.561 (met)
-- ff_hot_low_rc_low: gain_db = 70.017 (met), ugb_mhz = 7.8678 (met), pm_deg = 85.553 (met), cm_pm_deg = 63.17 (met)
-- ff_hot_low_rc_high: gain_db = 69.842 (met), ugb_mhz = 4.9372 (met), pm_deg = 89.484 (met), cm_pm_deg = 67.535 (met)
-- ff_hot_rc_high: gain_db = 70.257 (met), ugb_mhz = 5.1581 (met), pm_deg = 90.687 (met), cm_pm_deg = 67.094 (met)
-- ss_cold_1v5: gain_db = 71.011 (met), ugb_mhz = 5.2249 (met), pm_deg = 92.964 (met), cm_pm_deg = 70.762 (met)
+- ss_cold_rc_low: gain_db = 72.16 (met), ugb_mhz = 8.5944 (met), pm_deg = 90.108 (met), cm_pm_deg = 66.548 (met)
+- ff_hot_low_rc_low: gain_db = 70.017 (met), ugb_mhz = 7.8662 (met), pm_deg = 85.499 (met), cm_pm_deg = 63.154 (met)
+- ff_hot_low_rc_high: gain_db = 69.84 (met), ugb_mhz = 4.9356 (met), pm_deg = 89.428 (met), cm_pm_deg = 67.52 (met)
+- ff_hot_rc_high: gain_db = 70.256 (met), ugb_mhz = 5.157 (met), pm_deg = 90.639 (met), cm_pm_deg = 67.079 (met)
+- ss_cold_1v5: gain_db = 71.012 (met), ugb_mhz = 5.228 (met), pm_deg = 92.926 (met), cm_pm_deg = 70.751 (met)
 
 ota2
 ----
 
 Command: ``signoff sim crossings/crossings.toml ota2 --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high,ss_cold_1v5`` (exit status 0)
 
-- ss_cold_rc_low: gain_db = 76.881 (met), ugb_mhz = 9.0314 (met), pm_deg = 89.657 (met), cm_pm_deg = 66.704 (met)
-- ff_hot_low_rc_low: gain_db = 74.849 (met), ugb_mhz = 8.2844 (met), pm_deg = 84.519 (met), cm_pm_deg = 62.837 (met)
-- ff_hot_low_rc_high: gain_db = 75.13 (met), ugb_mhz = 5.2123 (met), pm_deg = 89.079 (met), cm_pm_deg = 67.181 (met)
-- ff_hot_rc_high: gain_db = 75.663 (met), ugb_mhz = 5.4363 (met), pm_deg = 90.448 (met), cm_pm_deg = 66.615 (met)
-- ss_cold_1v5: gain_db = 75.99 (met), ugb_mhz = 5.5046 (met), pm_deg = 92.851 (met), cm_pm_deg = 70.782 (met)
+- ss_cold_rc_low: gain_db = 76.88 (met), ugb_mhz = 9.0293 (met), pm_deg = 89.599 (met), cm_pm_deg = 66.692 (met)
+- ff_hot_low_rc_low: gain_db = 74.849 (met), ugb_mhz = 8.2828 (met), pm_deg = 84.463 (met), cm_pm_deg = 62.824 (met)
+- ff_hot_low_rc_high: gain_db = 75.127 (met), ugb_mhz = 5.2108 (met), pm_deg = 89.019 (met), cm_pm_deg = 67.167 (met)
+- ff_hot_rc_high: gain_db = 75.662 (met), ugb_mhz = 5.4353 (met), pm_deg = 90.399 (met), cm_pm_deg = 66.602 (met)
+- ss_cold_1v5: gain_db = 75.99 (met), ugb_mhz = 5.5054 (met), pm_deg = 92.807 (met), cm_pm_deg = 70.772 (met)
 
 noise
 -----
 
 Command: ``signoff sim crossings/crossings.toml noise --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high`` (exit status 0)
 
-- ss_cold_rc_low: vn_uvrms = 38.025 (met)
-- ff_hot_low_rc_low: vn_uvrms = 29.344 (met)
-- ff_hot_low_rc_high: vn_uvrms = 31.066 (met)
-- ff_hot_rc_high: vn_uvrms = 30.407 (met)
+- ss_cold_rc_low: vn_uvrms = 36.253 (met)
+- ff_hot_low_rc_low: vn_uvrms = 29.229 (met)
+- ff_hot_low_rc_high: vn_uvrms = 31.011 (met)
+- ff_hot_rc_high: vn_uvrms = 30.331 (met)
 
 startup
 -------
@@ -65,29 +65,29 @@ decision
 
 Command: ``signoff sim crossings/crossings.toml decision --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high,ff_hot`` (exit status 0)
 
-- ss_cold_rc_low: td_ns = 6.7545, decide_1mv_ns = 1.7043, decide_100uv_ns = 2.1075, td_over_decide = 3.205 (met)
-- ff_hot_low_rc_low: td_ns = 5.568, decide_1mv_ns = 1.1111, decide_100uv_ns = 1.1846, td_over_decide = 4.7002 (met)
-- ff_hot_low_rc_high: td_ns = 8.008, decide_1mv_ns = 1.111, decide_100uv_ns = 1.1846, td_over_decide = 6.7603 (met)
-- ff_hot_rc_high: td_ns = 6.9229, decide_1mv_ns = 0.9603, decide_100uv_ns = 1.0545, td_over_decide = 6.5653 (met)
-- ff_hot: td_ns = 4.6466, decide_1mv_ns = 0.96031, decide_100uv_ns = 1.0545, td_over_decide = 4.4066 (met)
+- ss_cold_rc_low: td_ns = 6.96, decide_1mv_ns = 1.781, decide_100uv_ns = 2.165, td_over_decide = 3.2148 (met)
+- ff_hot_low_rc_low: td_ns = 5.6758, decide_1mv_ns = 1.1582, decide_100uv_ns = 1.1855, td_over_decide = 4.7878 (met)
+- ff_hot_low_rc_high: td_ns = 8.1288, decide_1mv_ns = 1.1583, decide_100uv_ns = 1.1855, td_over_decide = 6.8568 (met)
+- ff_hot_rc_high: td_ns = 7.0263, decide_1mv_ns = 1.041, decide_100uv_ns = 1.1494, td_over_decide = 6.1132 (met)
+- ff_hot: td_ns = 4.7604, decide_1mv_ns = 1.041, decide_100uv_ns = 1.1494, td_over_decide = 4.1418 (met)
 
 loop
 ----
 
 Command: ``signoff sim crossings/crossings.toml loop --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high`` (exit status 0)
 
-- ss_cold_rc_low: error_pct = 1 (met), eld_ns = 8.158 (met), idd_ua = 90.27, head_mv = 1.1, v1_peak_v = 0.423, v2_peak_v = 0.353
-- ff_hot_low_rc_low: error_pct = 0 (met), eld_ns = 6.471 (met), idd_ua = 117.43, head_mv = 1.616, v1_peak_v = 0.377, v2_peak_v = 0.27
-- ff_hot_low_rc_high: error_pct = 0 (met), eld_ns = 8.509 (met), idd_ua = 80.72, head_mv = 0.849, v1_peak_v = 0.227, v2_peak_v = 0.103
-- ff_hot_rc_high: error_pct = 0 (met), eld_ns = 7.54 (met), idd_ua = 86.03, head_mv = 4.022, v1_peak_v = 0.237, v2_peak_v = 0.117
+- ss_cold_rc_low: error_pct = 0 (met), eld_ns = 8.355 (met), idd_ua = 91.4, head_mv = 1.032, v1_peak_v = 0.398, v2_peak_v = 0.305
+- ff_hot_low_rc_low: error_pct = 0 (met), eld_ns = 6.673 (met), idd_ua = 118.74, head_mv = 2.43, v1_peak_v = 0.388, v2_peak_v = 0.29
+- ff_hot_low_rc_high: error_pct = 0 (met), eld_ns = 8.854 (met), idd_ua = 82.04, head_mv = 0.432, v1_peak_v = 0.226, v2_peak_v = 0.1
+- ff_hot_rc_high: error_pct = 1 (met), eld_ns = 7.749 (met), idd_ua = 87.57, head_mv = 1.233, v1_peak_v = 0.235, v2_peak_v = 0.116
 
 loop_ref1k
 ----------
 
 Command: ``signoff sim crossings/crossings.toml loop_ref1k --corner tt,ss_cold`` (exit status 0)
 
-- tt: error_pct = 1 (met), eld_ns = 7.053 (met), vrefp_other_ua = 1.987
-- ss_cold: error_pct = 1 (met), eld_ns = 11.144 (met), vrefp_other_ua = 1.817
+- tt: error_pct = 1 (met), eld_ns = 7.223 (met), vrefp_other_ua = 1.986
+- ss_cold: error_pct = 1 (met), eld_ns = 11.001 (met), vrefp_other_ua = 1.816
 
 startup_cases
 -------------

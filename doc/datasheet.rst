@@ -64,9 +64,10 @@ Pins
    * - dout
      - doorza_modulator
      - out
-     - NRZ bit, 1 for a positive input, valid from a few ns after the
-       rising clock edge to the next rising edge, and 0 while the macro
-       sleeps
+     - NRZ bit, 1 for a positive input. The bit decided at a rising clock
+       edge appears a few ns after the window closes (about Td after the
+       falling edge) and is stable across the next rising edge, where the
+       decimator takes it. 0 while the macro sleeps
    * - vdd, vss
      - doorza_modulator
      - supply
@@ -425,6 +426,134 @@ Notes on the table:
 - The decimator's slow Liberty is ss_n40C_1v60 and its fast Liberty
   ff_n40C_1v95, with maximum and minimum RC. It is clocked at 2.048 MHz, so
   its setup slack is nearly the whole period.
+
+Power-down and supply sequencing
+--------------------------------
+
+en is a static control. With en high the macro converts. With en low the
+bias and its start-up are off, the common-mode divider is cut, the clock is
+gated at the logic's input, the window is closed and dout is held at 0.
+en is taken into the clock domain by a flip-flop on the falling clock edge:
+the integrating capacitors are shorted from en rising until that edge, and
+the first window opens on the rising edge after it, so a macro whose clock
+starts after en wakes exactly as one whose clock was running. The start-up
+fires whenever en is high and the core carries no current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Run
+   * - off current, vdd + vrefp + vrefn, at rest 1 ms after a power-up
+       with en low, clock running (uA)
+     - @SLEEP_TT@
+     - @SLEEP_SS@
+     - @SLEEP_FF@
+     - 1 max
+     - CI, ``sleep`` (extracted)
+   * - peak summed current after a power-up with en low (uA), and the time
+       until it stays under 1 uA (us)
+     - 3.92, 11.8
+     - 2.68, 10.4
+     - 5.87, 14.8
+     -
+     - ``make sleep-settling``
+   * - peak summed current after en falls (uA), and the time until it stays
+       under 1 uA (us)
+     - 1.46, 0.9
+     - 1.86, 0.9
+     - 1.45, 0.9
+     -
+     - ``make sleep-settling``
+   * - wake-up, first rising edge after en rises to the first cycle from
+       which 200 cycles convert +0.3 V within 2 % FS (cycles)
+     - @WAKE_TT@
+     - @WAKE_SS@
+     - @WAKE_FF@
+     - 200 max
+     - CI, ``powerdown`` (extracted)
+   * - the same with the clock starting 20 us after en (cycles)
+     - 0
+     - 0
+     - 0
+     - 200 max
+     - ``make modes``
+   * - the same after a 1 us low pulse on en, falling mid-window (cycles)
+     - 0
+     - 0
+     - 0
+     - 200 max
+     - ``make modes``
+   * - recovery after the clock stopped high for 50 us (cycles)
+     - 2
+     - 5
+     - 2
+     -
+     - ``make modes``
+   * - recovery after the clock stopped low for 50 us (cycles)
+     - 7
+     - 7
+     - 5
+     -
+     - ``make modes``
+   * - vrefp current with vdd at 0 and the references up (nA)
+     - 1.58
+     - 0.017
+     - 442
+     - 1000 max
+     - ``make modes``
+   * - current out of the macro into vdd at 0 V, same case (nA)
+     - 0.23
+     - 0.012
+     - 0.66
+     - 1 max
+     - ``make modes``
+   * - peak vdd current of a 10 us supply ramp with en low (uA)
+     - 56
+     - 37
+     - 63
+     -
+     - ``make modes``
+   * - window opening spread, bit changed against bit held, 1 nH and
+       0.5 Ohm in each supply, 0.5 pF on dout (ps)
+     - 0.34
+     - 0.63
+     - 0.20
+     - 10 max
+     - ``make modes``
+   * - window closing spread, same case (ps)
+     - 2.38
+     - 1.70
+     - 2.34
+     - 10 max
+     - ``make modes``
+
+Notes on power-down:
+
+- The sleeping macro settles on leakage over about a millisecond, as the
+  unbiased OTA outputs drift, so the off current is read at rest. At tt and
+  ss_cold the current still falls at 1 ms, so those figures are high, never
+  low. The settling record is ``doc/sleep.rst``.
+- A stopped clock loses the integrators' state in either phase. With the
+  clock stopped high the window stays open and the DAC drives both
+  integrators to their rails; with it stopped low the input does. After
+  the clock restarts the loop recovers as from an overload, within the
+  cycles given above. The records are in ``doc/modes.rst``.
+- No supply sequencing is needed. With the references up and vdd at 0 the
+  head switches' gates are held at vrefp and the second integrator's inputs
+  at vss, so vrefp draws leakage only and no current flows into vdd. A
+  supply ramp with en low leaves the core off (ibias1 at 0 mV). A dip of
+  vdd to 0.6 V for 10 us draws up to 14 uA from vrefp and 58 uA from vdd,
+  and the loop converts again from the first cycle after vdd returns
+  (``make modes``).
+- The off current is the sum of each pin's magnitude, because the divider's
+  current enters at vrefp and leaves at vrefn and would cancel in a signed
+  sum. Each reference is read on the source side of its 100 Ohm.
 
 Decimator
 ---------

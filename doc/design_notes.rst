@@ -77,6 +77,14 @@ Comparator and RZ logic
   below about 5 mV of input in the block bench, which ran with 50 ps. The loop
   bench runs with a 5 ns maximum step to stay within the CI time, so its
   decisions at the smallest inputs are not exact.
+- Once the enable flip-flop gated the clock, the decision bench counted Td
+  from the window's third rise, which came one edge later than the clock's
+  third rise, and read Td a period long. It now steps en after the
+  operating point and finds each window edge after its own clock edge.
+  Its first run then missed one decision at 0.1 mV at ff with resistors
+  and capacitors high (decision time read 489 ns), on the comparator's
+  third decision after the operating point, while it still settled. The
+  count now starts at the fifth rising edge (1.14 ns at that crossing).
 
 Benches
 -------
@@ -273,18 +281,56 @@ Power-down
   complement), from en rising to the first falling clock edge.
 - With the shorts open, the same railed OTA outputs still reach the second
   DAC's heads through R2 and Rd2 and forward-bias the head switches' wells
-  on vrefp, so vdd current flows into vrefp while the macro sleeps after a
-  power-up with en low (0.34 uA at tt, 1.94 uA at ff_hot, ``modes_ramp``).
-  After en falls from conversion the outputs stay near mid-rail for the
-  20 us that the row reads (``powerdown`` bench). The fix is a sleep clamp
-  inside the OTA that holds the second-stage gates at vdd; it changes the
-  drawn cell and is not built yet, so the case stands on the pending list.
-- With vdd at 0 the head switches' gates can only sit at vrefp, and the lvt
-  head switches then leak from vrefp at ff_hot (about 1.7 uA each). Part of
-  that current reaches vdd through the first OTA's output pfets by way of
-  the heads, Rd2 and R2 (``modes_vdd_off`` and a scratch run with the input
-  at 0 V). It stands on the pending list; the fix would be head switches of
-  a higher threshold with more width, or a gate rail above vrefp.
+  on vrefp, so vdd current flows into vrefp while the macro settles after a
+  power-up with en low (0.34 uA at tt, 1.94 uA at ff_hot, 50 us after a
+  10 us ramp, ``modes_ramp`` on an earlier cut). That reading was taken
+  while the unbiased nodes were still drifting on leakage. Read at rest,
+  1 ms after a power-up, the macro draws 16 nA at tt and 0.26 uA at ff_hot
+  (``sleep`` bench), and the summed current falls under 1 uA for good
+  within 31 us of the ramp's start at every corner (``make sleep-settling``,
+  doc/sleep.rst). No sleep clamp in the OTA is needed.
+- The first sleep deck read 5.66 uA at tt under the sign-off's start-up
+  file against 16 nA in plain ngspice. The unconnected retiming flip-flop
+  of that cut of the logic sat balanced at 0.8 V for the whole millisecond,
+  because Gear's 1 us steps after a one-step power-up damp a latch's
+  regeneration, so the metastable point looked stable. The deck now sets
+  breakpoints every 2 ns over its first microsecond, and a run with 1 ns
+  steps throughout agrees with it.
+- With vdd at 0 the head switches' gates can only sit at vrefp, and the
+  0.35 um lvt head switches leaked about 1.7 uA each at ff_hot. vrefp drew
+  4.8 uA with a 0.3 V input, and 3.1 uA of it flowed out into vdd through
+  the first OTA's output pfets, by way of the second DAC's heads, Rd2 and R2
+  (``modes_vdd_off`` at ff_hot, and a scratch cut of it with a sense source
+  in each block's supply). Lengthening the driver-rail switch from
+  60/0.15 um to 90/0.5 um made no difference (9.5 uA on an earlier cut).
+- The head switches are now 64/0.75 um, which keeps their on-resistance at
+  ss_cold and leaks about 20 times less at ff and 85 C. That alone took
+  vrefp to 0.43 uA at ff_hot, but 0.26 uA still reached vdd through the
+  first OTA. The second integrator now holds its inputs (the first
+  integrator's outputs) at vss while vdd is down, from an inverter on vrefp
+  like the logic's, so the second DAC's leakage returns to vss (schematic
+  scratch runs at ff_hot: vrefp 0.44 uA, -1.8 nA out into vdd).
+- The longer head switches carry about four times the gate charge. The upb
+  and dnb drivers are twice as wide, which holds the closing gap at ss_cold
+  under 1 ns and the loop delay within 0.21 ns of what it was. The supply
+  current at tt rose by 1.2 uA, to 89.49 uA with the extracted cell
+  (``signoff sim`` of the loop bench at tt).
+- A shared series lvt pfet above the head switches, off with vdd down, was
+  weighed instead. At 0.35 um it stacks too little (1.5 uA for one DAC in a
+  device run at ff and 85 C, against 3.4 uA unstacked), and a 0.75 um
+  device wide enough for the on-resistance needs about 200 um of gate a DAC.
+- In a dip of vdd to 0.6 V the logic still drives upb and dnb to about
+  0.4 V, so the pfet heads conduct, as before. The hold then also clamps the
+  first OTA's outputs, which raised the dip's vrefp current from 6.5 to
+  8.8 uA and its vdd current from 23 to 40 uA at ff_hot (schematic scratch
+  runs). No current flows between vrefp and vrefn in the dip's steady
+  state.
+- The vdd-off run first read 1.2 nA out into vdd at tt from 60 to 100 us,
+  against its 1 nA limit. That was the second OTA's unbiased nodes settling
+  from the deck's starting state (they sit near -0.26 V), which fell to
+  0.22 nA by 400 us while vrefp stayed flat at 1.6 nA. The run now holds
+  vdd at 0 for 400 us and reads the last 100 us, as the sleep deck reads
+  its current at rest.
 - The offset bench's read-back of 3 mV read -2.81 mV once the logic had its
   enable flip-flop. With en tied high the operating point left the
   flip-flop in either state of its hold loop, and the two runs of the bench
@@ -298,9 +344,49 @@ Power-down
   right bits in the schematic loop, but in the loop with the drawn first
   integrator its output differed from the latch's bit on many cycles, and
   the DC error read 42 % FS at tt, 4 % at ss_cold and 0 at ff_hot (a CI run
-  on a clean clone, and a 30-period debug run that saved q beside dout).
-  The cause is not found yet. dout is now q gated by en_sync, which the same
-  debug run confirms bit for bit, and the flip-flop drives nothing.
+  on a clean clone). A 30.5-period copy of the loop deck at tt with the
+  extracted cell and the loop bench's 5 ns maximum step read dout stuck at
+  1 while q was 0 on 3 of 29 cycles at +0.4 V and 11 of 29 at -0.4 V. On
+  one such cycle (capture at 3.790 us) ngspice crossed the whole capture
+  edge in one 1.09 ns step, in which join rose from 0 to 1.47 V and the
+  retiming clock from 0 to 1.63 V, while the master fell from 1.80 to
+  0.15 V and the slave kept its old 1. The transmission gate into the slave
+  had joined two driven nodes of opposite value (the master's 0.42 um
+  inverter against the slave's 1 um load), so the outcome within one long
+  step depended on the step, which the extracted loads moved. With a
+  0.1 ns maximum step the same edge captured correctly (0 misreads in 58
+  cycles).
+- dout is now taken by a static NAND SR latch whose set and reset gates are
+  NAND3s of q or qb with retime_join (the inverse of join_enb) and ckb. The
+  latch is open only from the window's close to the next rising clock
+  edge, so dout changes a few gate delays after the heads are off and holds
+  across the rising edge, and no node is driven from two sides. q and qb
+  each drive one gate of equal size, and the spare inverter that balanced
+  the old flip-flop's load is gone. In the loop with the extracted cell
+  dout matched the fed-back bit on every cycle at all three corners
+  (``signoff sim`` of the loop bench, read against the DAC pulse's sign).
+- With dout retimed, the bounce run read an opening spread of 10.03 ps at
+  ss_cold, and the opening delay fell by about 18 ps as the comparator's
+  input grew from 7 to 105 mV. The comparator's load on ck changes while it
+  decides, and ck also started the Td line. The Td line now starts from its
+  own buffer on ckb (M51, on the delay line's supply), which gave 7.68 ps
+  (``modes_bounce`` at ss_cold).
+- That bounce figure depended on the time step. With steps of up to 1 ns
+  the Td ramps were integrated with different step sequences on cycles
+  where the comparator switched, which put up to 40 ps on the opening with
+  an ideal supply (40.6 ps at ss_cold against 8.3 ps with 1 nH and
+  0.5 Ohm, 100-period scratch cuts of the deck). With the step held under
+  0.05 ns for 13 ns after each clock edge the real and ideal supplies read
+  6.0 and 5.8 ps, so the coupling through the supply is negligible and the
+  bounce deck now sets those breakpoints.
+- The remaining 6 ps was real. In the head-enable NAND3 that does not fire,
+  the node between window_delay's nfet and q's nfet floated and kept the
+  previous cycle's bit (near vdd less a threshold if the bit held, 0 V if it
+  changed), so window_delay, driven by the long M25, saw a heavier load on
+  changed cycles and arrived 10 ps later at ss_cold. M52 and M53 clear
+  both nodes while join is high, which brought the opening spread to
+  0.47 ps at ss_cold and 0.43 ps at tt (fine-step scratch cuts) with the
+  loop delay and supply current at tt unchanged (7.288 ns, 89.50 uA).
 - Drivers of upb and dnb supplied from vrefp failed at ff_hot in a variant
   of the logic: an lvt head switch with vrefp on its gate leaks about
   1.7 uA, and vdd pfets with 1.3 V on their gates leak 9 to 22 uA each (logic

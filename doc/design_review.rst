@@ -283,7 +283,8 @@ transistor spectra) are not built yet and stand on the pending list.
      - high
      - Every pfet of both DACs (head switches and the joining gate's pfet)
        has its n-well on vrefp. In the drawn cell their wells are tied to the
-       vrefp line and are 33 um from the nearest vdd well.
+       vrefp line and lie about 87 um from the nearest vdd well (the OTA's),
+       read from the GDS.
      - LVS of the drawn cell (a scratch GDS with the wells left on vdd fails
        on the pfet bodies); ``modes_vdd_off`` run (``make modes``)
    * - V9
@@ -292,12 +293,12 @@ transistor spectra) are not built yet and stand on the pending list.
        the cycles where the bit changed.
      - medium
      - The delay line has its own RC-filtered supply (623 Ohm and about
-       3.1 pF). A flip-flop that retimes dout on the rising edge of join was
-       drawn, but it misread bits in the loop with the drawn first
-       integrator, so dout is q gated by en_sync again and the retiming is
-       not built. It stands on the pending list.
+       3.1 pF) and its own clock buffer. dout is retimed by an SR latch that
+       is open only from the window's close to the next rising edge, so it
+       switches after the heads are off and holds across the rising edge
+       (see V11).
      - ``modes_bounce`` run, 1 nH and 0.5 Ohm in vdd and vss and 0.5 pF on
-       dout (``make modes``), not yet recorded on the final netlists
+       dout (``make modes``, doc/modes.rst)
    * - V10
      - There was no way to power the macro down, and with the clock stopped
        high the DAC kept its current and both integrators railed with
@@ -308,8 +309,9 @@ transistor spectra) are not built yet and stand on the pending list.
        dout held at 0, and the integrating capacitors shorted from en rising
        until the first falling clock edge. The start-up is level-sensitive,
        so it fires whenever en is high and the core is off.
-     - rows ``off_current`` and ``wakeup`` (``powerdown`` bench) and the
-       planted fault of the divider cut; mode runs (``make modes``)
+     - rows ``off_current`` (``sleep`` bench) and ``wakeup``
+       (``powerdown`` bench) and the planted fault of the divider cut; mode
+       runs (``make modes``)
 
 Review of the plan for the modes
 --------------------------------
@@ -332,12 +334,12 @@ capacitor trim, which is not built yet.
        the pin rings under the trapezoidal rule by 40 % of a 1 uA row, and
        vrefn had no sense.
      - medium
-     - The power-down deck reads each reference in its own source on the far
-       side of the 100 Ohm, averages over 16 whole clock periods and
+     - The sleep deck reads each reference in its own source on the far
+       side of the 100 Ohm, averages over 204 whole clock periods and
        integrates by Gear's method. The figure sums the pins' magnitudes,
        because a divider current from vrefp into vrefn cancels in a signed
        sum.
-     - ``powerdown`` bench; read-back test ``test_powerdown_readback.tcl``
+     - ``sleep`` bench; read-back test ``test_sleep_readback.tcl``
        (a 0.5 uA load on vrefp must read back within 0.05 uA)
    * - N4
      - A stopped clock does not hold the integrators, and shorts released at
@@ -357,5 +359,109 @@ capacitor trim, which is not built yet.
        while vdd is up and vrefp when it is down, so the head switches are
        off either way; the divider is cut by an nfet whose gate is in the
        vdd domain. The joining gate's pfet is driven from vdd: with vdd at 0
-       it joins the two heads, which carries no reference current.
+       it joins the two heads, which carries no reference current. The head
+       switches are 64/0.75 um lvt, which leak about 20 times less than at
+       0.35 um, and the second integrator holds its inputs at vss while vdd
+       is down, so the second DAC's leakage cannot reach vdd through the
+       first OTA.
      - ``modes_vdd_off`` run at tt, ss_cold and ff_hot (``make modes``)
+
+Review of the power-down work
+-----------------------------
+
+The landed power-down work was read as netlists, decks and sign-off logs,
+with runs of the sleep at its steady state, of the macro with vdd at 0, and
+of DC inputs on the extracted loop that the project never used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V11
+     - The retiming flip-flop that misread bits stayed in the logic with
+       nothing on its output, switching every cycle on the logic's vdd, and
+       its slave node was driven by the master and by an inverter on doutb
+       in turn.
+     - medium
+     - The misread was found (a transmission gate that joined two driven
+       nodes of opposite value, resolved differently by each time step; see
+       the design notes). The flip-flop and the spare inverter are removed.
+       dout is taken by a static SR latch open only from the window's close
+       to the next rising edge, and q and qb each drive one gate of equal
+       size.
+     - ``loop`` and ``loop_duty`` benches (dout is what they count);
+       ``modes_bounce`` run at tt and ss_cold (``make modes``)
+   * - V12
+     - The off-current row read 16 periods from 20 us after en fell, while
+       the sleeping macro settles on leakage over about 1 ms, so it read a
+       transient.
+     - medium
+     - The ``sleep`` deck powers the macro up from 0 V with en low, runs
+       1 ms with the clock over the reading and reads each pin over the last
+       204 periods. The power-down deck keeps the wake-up. The settling
+       after a power-up and after en falls is recorded at three corners.
+     - row ``off_current`` (``sleep`` bench), divider fault and read-back
+       test on it; ``make sleep-settling`` (doc/sleep.rst)
+   * - V13
+     - CI took 28 of its 30 minutes: the divider fault reran the 6-minute
+       power-down deck at every corner, and the unit tests ran two
+       whole-loop decks one after the other.
+     - high
+     - The divider fault and the read-back test run on the sleep deck
+       (under half a minute a corner), the power-down deck sleeps 16
+       periods instead of 60, and make prints each stage's time.
+     - CI time by stage in the README
+
+Review of the plan for the drawn blocks and the macro
+-----------------------------------------------------
+
+The plan for the remaining drawn blocks and the macro was read against the
+built project and its last sign-off run. M3 and M4 concern blocks that are
+not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - CI had 2 of its 30 minutes left, and extracting more blocks slows
+       every whole-loop bench.
+     - high
+     - Faults aim at the shortest bench that shows them and the unit tests
+       run no converting whole-loop deck (V13). The shares for the drawn
+       blocks are kept in view at each landing.
+     - CI time by stage in the README
+   * - M2
+     - The 0.29 pF that the extracted first integrator carries across C1
+       is Magic's metal4-over-metal3 overlap term counted through the MIM's
+       top plate, not a capacitance on silicon.
+     - high
+     - C1 and C2 are drawn at their design value and never reduced by the
+       term. The term is recorded with the unit sizes that show it (design
+       notes).
+     - scratch extraction of single MIM units of 10, 20, 28.38 and 40 um
+   * - M3
+     - The modulator's SPICE holds 13 estimated wire loads, so it cannot
+       serve as the macro's LVS schematic.
+     - medium
+     - The estimates move to a bench include when the macro is drawn. Not
+       built yet.
+     - macro LVS, when drawn
+   * - M4
+     - A DC row at +-0.4 V on the drawn macro cannot see what the macro
+       adds, because the loop locks into a pattern there and every copy has
+       an ideal supply.
+     - medium
+     - The macro's own configuration runs a short deck with 1 nH and
+       0.5 Ohm in each supply and 0.5 pF on dout. Not built yet.
+     - macro configuration, when drawn

@@ -34,12 +34,12 @@ beside the power-up case.
 =======  ================  =========  ============  =====================  ===============  ==================  =============
 corner   case              peak (uA)  peak at (us)  under 1 uA after (us)  rest, pins (uA)  rest, sources (uA)  CI bench (uA)
 =======  ================  =========  ============  =====================  ===============  ==================  =============
-tt       power-up, en low  4.472      0.6           11.8                   0.0163           0.0163              0.0159
-tt       en falls          1.434      0.4           0.9                    0.0028           0.0028
-ss_cold  power-up, en low  3.133      0.6           10.9                   0.0020           0.0020              0.0026
-ss_cold  en falls          1.778      0.4           0.9                    0.0012           0.0012
-ff_hot   power-up, en low  6.864      2.6           30.9                   0.2552           0.2552              0.2572
-ff_hot   en falls          1.409      0.4           0.9                    0.2551           0.2551
+tt       power-up, en low  3.924      0.6           11.8                   0.0082           0.0082              0.0079
+tt       en falls          1.461      0.4           0.9                    0.0028           0.0028
+ss_cold  power-up, en low  2.684      0.6           10.4                   0.0019           0.0019              0.0026
+ss_cold  en falls          1.859      0.4           0.9                    0.0012           0.0012
+ff_hot   power-up, en low  5.871      3.1           14.8                   0.2591           0.2591              0.2612
+ff_hot   en falls          1.451      0.4           0.9                    0.2590           0.2590
 =======  ================  =========  ============  =====================  ===============  ==================  =============
 
 - tt: tt, 1.8 V, 27 C
@@ -54,5 +54,5 @@ CI bench reads the power-up case.
 Commands
 --------
 
-- ``signoff sim datasheet/runs.toml sleep_power_up sleep_entry --corner tt,ss_cold,ff_hot -j 3`` (exit status 0, 6.6 minutes, 3 runs side by side)
-- ``signoff sim signoff/doorza.toml sleep --corner tt,ss_cold,ff_hot -j 3`` (exit status 0, 0.5 minutes, 3 runs side by side)
+- ``signoff sim datasheet/runs.toml sleep_power_up sleep_entry --corner tt,ss_cold,ff_hot -j 3`` (exit status 0, 18.2 minutes, 3 runs side by side)
+- ``signoff sim signoff/doorza.toml sleep --corner tt,ss_cold,ff_hot -j 3`` (exit status 0, 1.2 minutes, 3 runs side by side)

@@ -199,6 +199,36 @@ scale) for 100 cycles and then +0.4 V at tt. Every 128-cycle window reads
 within 2 % FS of 0.5 from 26 cycles after the step on, and every integrator
 output is back within 0.5 V of 0.9 V after 22 cycles (`doc/overload.rst`).
 
+## Power modes
+
+en powers the macro down (datasheet, Power-down and supply sequencing). The
+power-mode cases of the whole loop, with the first integrator extracted,
+ran at tt, ss_cold and ff_hot by `make modes` on commit f9ca3bc
+(`doc/modes.rst`):
+
+| case | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| wake-up with the clock starting 20 us after en, +0.3 V applied (cycles) | 0 | 0 | 0 | 200 |
+| wake-up after 20 us and after 1 us of sleep, en falling mid-window (cycles) | 0 / 0 | 0 / 0 | 0 / 0 | 200 |
+| recovery after the clock stopped 50 us high / low (cycles) | 2 / 7 | 5 / 7 | 2 / 5 | |
+| supply ramp with en low: peak vdd current (uA), ibias1 (mV) | 56, 0 | 37, 0 | 63, 0.006 | ibias1 100 |
+| vdd at 0, references up: vrefp current (nA) | 1.58 | 0.017 | 442 | 1000 |
+| vdd at 0, references up: current out into vdd (nA) | 0.23 | 0.012 | 0.66 | 1 |
+| supply bounce: window opening / closing spread, bit changed against held (ps) | 0.34 / 2.38 | 0.63 / 1.70 | 0.20 / 2.34 | 10 |
+
+The supply-bounce case has 1 nH and 0.5 Ohm in each of vdd and vss, the
+macro's own decoupling only and 0.5 pF on dout. dout is retimed by an SR
+latch that is open only from the window's close to the next rising edge,
+so its driver switches after the DAC's heads are off, and the Td delay
+line runs from its own RC-filtered supply and clock buffer. The deck holds
+the time step under 0.05 ns for 13 ns after each clock edge, because at the
+loop benches' 1 ns step the Td ramps' integration error alone read up to
+40 ps on cycles whose bit changed. The sleep settling (`make
+sleep-settling` on the same commit, `doc/sleep.rst`) gives the summed pin
+current after a power-up with en low (peak 3.9, 2.7 and 5.9 uA at tt,
+ss_cold and ff_hot, under 1 uA after 11.8, 10.4 and 14.8 us) and after en
+falls (peak under 1.9 uA, under 1 uA after 0.9 us).
+
 ## Drawn first integrator
 
 doorza_int1 is drawn whole by one Magic script, `layout/doorza_int1.tcl`,
@@ -240,9 +270,11 @@ and high, ff at 85 C and 1.98 V with them high, and ss at -40 C and 1.5 V for
 headroom; the loop at tt and ss_cold with 1 kOhm on each reference pin;
 start-up from supply ramps of 1 us and 1 ms and after a dip to 0.6 V for
 10 us at ss_cold and ff_hot; and the comparator's decision time at 1 mV and
-0.1 mV against Td at ff_hot. Every figure with a limit was met, and no block
-needed mending. `doc/crossings.rst` holds every figure with the command that
-made it.
+0.1 mV against Td at ff_hot. The record was renewed on commit f9ca3bc,
+after the power-mode work. Every figure with a limit was met. The decision
+bench itself was mended first, because the enable flip-flop now gates the
+first clock edges (design notes, Benches). `doc/crossings.rst` holds every
+figure with the command that made it.
 
 ## Ports of doorza_modulator
 
@@ -252,7 +284,7 @@ made it.
 | clk | in | 2.048 MHz, duty 50 +- 0.5 %, 0 to vdd |
 | vrefp, vrefn | in | 1.3 V and 0.5 V, source impedance of 100 Ohm or less with a bypass capacitor |
 | en | in | 1 converts, 0 powers the macro down; static, 0 to vdd |
-| dout | out | NRZ bit, 1 for positive input, valid from a few ns after the rising clock edge to the next rising edge; 0 while asleep |
+| dout | out | NRZ bit, 1 for positive input, decided at a rising clock edge and changing a few ns after the window closes (about Td after the falling edge), so it is stable across the next rising edge; 0 while asleep |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 The reference limit matters because each window draws 3.2 uA through the first
@@ -308,7 +340,8 @@ failures all stand on the pending list ends in `SIGNOFF OPEN`.
 | `make model-plot` | the model bench at the three corners, then `doc/model_sndr.png` and `doc/model_spectrum.png` |
 | `make dc-transfer` | the DC transfer run of the extracted loop, written to `doc/dc_transfer.rst` (outside CI) |
 | `make overload` | the overload recovery run of the extracted loop, written to `doc/overload.rst` (outside CI) |
-| `make modes` | the power-mode cases of the extracted loop at three corners, written to `doc/modes.rst` (outside CI) |
+| `make modes` | the power-mode cases of the extracted loop at three corners, written to `doc/modes.rst` (outside CI, about an hour with two cases at a time) |
+| `make sleep-settling` | the summed pin current after a power-up with en low and after en falls, at three corners, written to `doc/sleep.rst` (outside CI, about 7 minutes) |
 | `make plot-loop-gain` | `doc/ota1_loop_gain.png` from the ota1 bench's circuit at tt |
 | `make pending` | prints the pending list |
 
