@@ -490,14 +490,14 @@ fires whenever en is high and the core carries no current.
      - 200 max
      - ``make modes``
    * - recovery after the clock stopped high for 50 us (cycles)
-     - 2
+     - 1
      - 5
      - 2
      -
      - ``make modes``
    * - recovery after the clock stopped low for 50 us (cycles)
-     - 7
-     - 7
+     - 6
+     - 6
      - 5
      -
      - ``make modes``

@@ -210,7 +210,7 @@ ran at tt, ss_cold and ff_hot by `make modes` on commit f9ca3bc
 |---|---|---|---|---|
 | wake-up with the clock starting 20 us after en, +0.3 V applied (cycles) | 0 | 0 | 0 | 200 |
 | wake-up after 20 us and after 1 us of sleep, en falling mid-window (cycles) | 0 / 0 | 0 / 0 | 0 / 0 | 200 |
-| recovery after the clock stopped 50 us high / low (cycles) | 2 / 7 | 5 / 7 | 2 / 5 | |
+| recovery after the clock stopped 50 us high / low (cycles) | 1 / 6 | 5 / 6 | 2 / 5 | |
 | supply ramp with en low: peak vdd current (uA), ibias1 (mV) | 56, 0 | 37, 0 | 63, 0.006 | ibias1 100 |
 | vdd at 0, references up: vrefp current (nA) | 1.58 | 0.017 | 442 | 1000 |
 | vdd at 0, references up: current out into vdd (nA) | 0.23 | 0.012 | 0.66 | 1 |
