@@ -183,44 +183,44 @@ from runs outside CI name their make target.
      - Source
      - Run
    * - peak SNDR in the 16 kHz band, 968.75 Hz tone, 2^16 periods (dB)
-     - 69.39
-     - 70.67
-     - 72.55
+     - 68.75
+     - 70.96
+     - 72.70
      - 66 min
      - model
      - CI, ``model``
    * - input amplitude at that peak (dBFS)
      - -7
-     - -1
-     - -1
+     - -2
+     - -2
      -
      - model
      - CI, ``model``
    * - SNDR loss with 100 ps rms on each window edge (dB)
-     - 0.86
-     - 0.86
-     - 1.69
+     - 1.06
+     - 1.29
+     - 1.35
      - 1 max, stretch, unmet
      - model
      - CI, ``model``
    * - SNDR loss with the DAC's edge asymmetry doubled (dB)
-     - -0.45
-     - -0.45
-     - -0.01
+     - -0.71
+     - 0.00
+     - 0.56
      - 1 max, stretch
      - model
      - CI, ``model``
    * - model against transistors, corrected density at +-0.4 V (% FS)
-     - 0.024
-     - 0.027
-     - 0.067
+     - 0.020
+     - 0.020
+     - 0.117
      - 1 max
      - model and extracted
      - CI, ``agree``
    * - DC error at +-0.4 V, 50 + 200 cycles (% FS)
      - 0
      - 0
-     - 0
+     - 1
      - 2 max
      - extracted
      - CI, ``loop``
@@ -253,9 +253,9 @@ from runs outside CI name their make target.
      - extracted
      - ``make dc-transfer``
    * - DC gain error, same inputs and fit (%)
-     - +0.500
-     - +0.661
-     - +0.661
+     - +0.398
+     - +0.703
+     - +0.703
      -
      - model
      - CI, ``model``
@@ -268,23 +268,23 @@ from runs outside CI name their make target.
      - extracted
      - ``make overload``
    * - excess loop delay, clock edge to DAC current, worst cycle (ns)
-     - 5.29
-     - 7.13
-     - 11.18
+     - 5.58
+     - 7.29
+     - 11.48
      - 24 max
      - extracted
      - CI, ``loop``
    * - supply current, the DAC's reference current excluded (uA)
-     - 62.2
-     - 88.1
-     - 123.2
+     - 63.3
+     - 89.5
+     - 124.8
      - 160 max at tt
      - extracted
      - CI, ``loop``
    * - reference current into vrefp, mean at +-0.4 V (uA)
-     - 4.03
-     - 4.43
-     - 4.99
+     - 4.18
+     - 4.66
+     - 5.09
      -
      - extracted
      - CI, ``loop`` records
@@ -305,14 +305,14 @@ from runs outside CI name their make target.
    * - input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms)
      - 25.7
      - 25.7
-     - 30.5
+     - 29.7
      - 60 max
      - schematic
      - CI, ``noise``
    * - input offset, mean +- 3 sigma, 30 mismatch samples, larger side (mV),
        tt only in CI
      -
-     - 6.14
+     - 5.30
      -
      - 12 max
      - schematic
@@ -325,9 +325,9 @@ from runs outside CI name their make target.
      - schematic
      - CI, ``ota1``
    * - first integrator phase margin (deg)
-     - 86.9
-     - 90.2
-     - 93.8
+     - 86.8
+     - 90.1
+     - 93.7
      - 55 min
      - schematic
      - CI, ``ota1``
@@ -451,9 +451,9 @@ fires whenever en is high and the core carries no current.
      - Run
    * - off current, vdd + vrefp + vrefn, at rest 1 ms after a power-up
        with en low, clock running (uA)
-     - @SLEEP_TT@
-     - @SLEEP_SS@
-     - @SLEEP_FF@
+     - 0.0079
+     - 0.0026
+     - 0.261
      - 1 max
      - CI, ``sleep`` (extracted)
    * - peak summed current after a power-up with en low (uA), and the time
@@ -472,9 +472,9 @@ fires whenever en is high and the core carries no current.
      - ``make sleep-settling``
    * - wake-up, first rising edge after en rises to the first cycle from
        which 200 cycles convert +0.3 V within 2 % FS (cycles)
-     - @WAKE_TT@
-     - @WAKE_SS@
-     - @WAKE_FF@
+     - 0
+     - 0
+     - 0
      - 200 max
      - CI, ``powerdown`` (extracted)
    * - the same with the clock starting 20 us after en (cycles)

@@ -241,6 +241,14 @@ Datasheet runs and CI
 - The first CI run of this work stopped at once. An apostrophe in the
   message of a ``${FLOW_HOME:?...}`` check in ``.ci/run`` opened a quote
   that the shell never closed. The message was reworded.
+- CI took 28 minutes on the power-down landing, 2 short of its 30. The
+  divider fault reran the 6-minute power-down deck at every corner and the
+  read-back test ran two converting whole-loop decks one after the other.
+  Both now use the 1 ms sleep deck (about 25 s a corner), and the power-down
+  deck sleeps 16 periods instead of 60. The next CI run took 21 minutes
+  55 seconds (rows 914 s, faults 268 s, unit tests 115 s). The rows are
+  bound by the whole-loop benches: loop, loop_duty and powerdown took about
+  6 minutes a corner each, and agree runs the same loop before its model.
 
 Power-down
 ----------

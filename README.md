@@ -50,46 +50,48 @@ simulated:
 
 | figure | bench | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| DC error at +-0.4 V, 200 cycles (% FS) | loop | extracted | 0 | 0 | 0 | 2 |
+| DC error at +-0.4 V, 200 cycles (% FS) | loop | extracted | 0 | 1 | 0 | 2 |
 | DC error at 49.5 % clock duty (% FS) | loop_duty | extracted | 1 | 1 | 1 | 2 |
-| excess loop delay, worst cycle (ns) | loop | extracted | 7.13 | 11.18 | 5.29 | 24 |
-| supply current, DAC reference current excluded (uA) | loop | extracted | 88.1 | 62.2 | 123.2 | 160 at tt |
-| of which vdd (uA) | loop | extracted | 86.1 | 60.4 | 121.0 | |
+| excess loop delay, worst cycle (ns) | loop | extracted | 7.29 | 11.48 | 5.58 | 24 |
+| supply current, DAC reference current excluded (uA) | loop | extracted | 89.5 | 63.3 | 124.8 | 160 at tt |
+| of which vdd (uA) | loop | extracted | 87.5 | 61.5 | 122.6 | |
 | of which vrefp, DAC idle (uA) | loop | extracted | 2.00 | 1.82 | 2.24 | |
 | first OTA gain at 10 Hz with its load (dB) | ota1 | schematic | 72.2 | 71.4 | 70.6 | 60 |
 | first integrator loop UGB (MHz) | ota1 | schematic | 6.58 | 5.37 | 8.20 | 4 |
-| first integrator phase margin (deg) | ota1 | schematic | 90.2 | 93.8 | 86.9 | 55 |
-| first OTA CMFB phase margin (deg) | ota1 | schematic | 66.5 | 70.6 | 62.6 | 55 |
+| first integrator phase margin (deg) | ota1 | schematic | 90.1 | 93.7 | 86.8 | 55 |
+| first OTA CMFB phase margin (deg) | ota1 | schematic | 66.5 | 70.5 | 62.6 | 55 |
 | second OTA gain at 10 Hz with its load (dB) | ota2 | schematic | 77.4 | 76.5 | 75.5 | 60 |
 | second integrator loop UGB (MHz) | ota2 | schematic | 6.93 | 5.65 | 8.62 | 4 |
-| second integrator phase margin (deg) | ota2 | schematic | 89.8 | 93.7 | 86.0 | 55 |
-| second OTA CMFB phase margin (deg) | ota2 | schematic | 66.4 | 70.5 | 62.1 | 55 |
+| second integrator phase margin (deg) | ota2 | schematic | 89.8 | 93.7 | 85.9 | 55 |
+| second OTA CMFB phase margin (deg) | ota2 | schematic | 66.3 | 70.5 | 62.1 | 55 |
 | bias current after a supply ramp from 0 V (uA) | startup | schematic | 4.98 | 3.42 | 7.04 | 1 |
-| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.7 | 30.5 | 27.8 | 60 |
-| the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 23.6 | 27.7 | 60 |
-| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.14 | 6.52 | 5.94 | 12 |
+| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.7 | 29.7 | 27.7 | 60 |
+| the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 23.5 | 27.7 | 60 |
+| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 5.30 | | | 12 |
 | area of the drawn first integrator (um2) | lvs | cell, extracted | 49,903 | | | budget 100,000 |
-| peak SNDR in the 16 kHz band (dB) | model | model | 70.67 | 72.55 | 69.39 | 66 |
-| SNDR loss with 100 ps rms jitter (dB), stretch, unmet | model | model | 0.86 | 1.69 | 1.21 | 1 |
-| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | -0.45 | -0.22 | -0.01 | 1 |
-| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.027 | 0.067 | 0.024 | 1 |
-| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.661 | 0.618 | 0.500 | |
-| off current, vdd + vrefp + vrefn, en low (uA), project row | powerdown | extracted | 0.0026 | | | 1 |
-| wake-up after en rises (cycles), project row | powerdown | extracted | 0 | | | 200 |
+| peak SNDR in the 16 kHz band (dB) | model | model | 70.96 | 72.70 | 68.75 | 66 |
+| SNDR loss with 100 ps rms jitter (dB), stretch, unmet | model | model | 1.29 | 1.35 | 1.06 | 1 |
+| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | 0.00 | 0.56 | -0.71 | 1 |
+| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.020 | 0.117 | 0.071 | 1 |
+| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.703 | 0.485 | 0.398 | |
+| off current at rest, vdd + vrefp + vrefn, en low (uA), project row | sleep | extracted | 0.0079 | 0.0026 | 0.261 | 1 |
+| wake-up after en rises (cycles), project row | powerdown | extracted | 0 | 0 | 0 | 200 |
 | decimator testbench failures | decimator | RTL | 0 | | | 0 |
 | decimator outputs unknown after reset | decimator | RTL | 0 | | | 0 |
 | decimator route violations | flow | layout | 0 | | | 0 |
 | decimator setup slack, slow / fast Liberty (ns) | flow | layout | 386.77 / 387.70 | | | 0 |
 | decimator hold slack, slow / fast Liberty (ns) | flow | layout | 0.580 / 0.152 | | | 0 |
 
-The power-down rows are the project's own and come from the CI run of
-commit 3120157, which also passed every other row at every corner; their
-ss_cold and ff_hot figures were passed by that run and are not copied here.
-In that run the supply current at tt read 88.26 uA and the DC error at
-ss_cold 1 % FS; the other figures in this table are from the run before the
-power-down work. What is still open in the power modes (a retimed dout, the
-sleep after a power-up with en low, the vdd-off leakage at ff_hot and the
-mode runs of `make modes`) is listed in `signoff/pending`.
+The power-down rows are the project's own. The off current is read at
+rest by the `sleep` bench, 1 ms after a power-up from 0 V with en low, and
+the wake-up by the `powerdown` bench, which converts, sleeps for 16 periods
+and wakes. Against the run before the power modes, the supply current at tt
+rose from 88.1 to 89.5 uA, because the longer head switches that keep the
+reference from leaking into vdd with vdd off carry about four times the
+gate charge (`signoff/pending` keeps that against the 88.1 uA aimed at),
+and the loop delay at ss_cold from 11.18 to 11.48 ns. The offset at
+ss_cold and ff_hot is not rerun here: sign-off runs its mismatch samples
+at tt only.
 
 The drawn first integrator has zero DRC errors in KLayout's and Magic's full
 rules and matches its schematic in LVS. With it extracted in the loop, the
@@ -97,15 +99,18 @@ excess loop delay at ss_cold stays under the design budget of 12 ns. The
 supply current counts the vrefp
 pin current that is not the DAC's (the common-mode divider in the bias),
 read in the operating point at the start of the loop run, where the DAC
-window is closed. Sign-off runs the mismatch samples of the offset row at tt
-only; the ss_cold and ff_hot offsets are from one
-`signoff sim signoff/doorza.toml offset --corner ss_cold,ff_hot --samples 30`
-run of the same bench on the same sources. Both configurations end in
-`SIGNOFF PASS`, with all four planted faults caught. The whole CI run took
-about 12 minutes on 8 cores.
+window is closed. Both configurations end in `SIGNOFF PASS`, with all
+four planted faults caught.
 
-The DC error reads exactly zero because a second-order loop at a DC input of
-half full scale settles into a periodic pattern whose density is exactly 0.5.
+The whole CI run on a clean clone of commit 826a7c6 took 21 minutes 55
+seconds on 8 cores: building the netlists, the GDS and the extracted
+netlist a few seconds, unit tests 115 s, `signoff/doorza_int1.toml` 16 s,
+and `signoff/doorza.toml` 1,183 s, of which its rows 914 s and its four
+faults 268 s (each stage's time as make and signoff printed it).
+
+The DC error reads 0 or 1 % FS (one bit in 200) because a second-order loop
+at a DC input of half full scale settles into a periodic pattern whose
+density is 0.5 or one bit from it.
 The noise is an estimate, because ngspice has no periodic noise analysis: the
 noise power of the first integrator with its DAC is averaged over the two
 states the DAC spends half of each period in. The drawn cell's noise row
