@@ -42,8 +42,12 @@ xreset sump outp sumn outn rst vss doorza_reset
 * R2 into the first OTA's outputs, whose pfets pass it on into vdd through
 * their drain-to-well diodes. The inputs are held at vss instead, by an
 * inverter on vrefp like the logic's.
+* lvt pfet, turns on with vdd below about 0.6 V and vrefp up
 xmoffp vdd_off vdd vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long nfet, holds vdd_off low through a 0.6 V dip, as the logic's M38n
 xmoffn vdd_off vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum width, sinks only leakage; 0.5 um long against their own leakage
+* onto x1 while converting
 xmholdp vinp vdd_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmholdn vinn vdd_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wire loads

@@ -106,7 +106,9 @@ The whole CI run on a clean clone of commit 826a7c6 took 21 minutes 55
 seconds on 8 cores: building the netlists, the GDS and the extracted
 netlist a few seconds, unit tests 115 s, `signoff/doorza_int1.toml` 16 s,
 and `signoff/doorza.toml` 1,183 s, of which its rows 914 s and its four
-faults 268 s (each stage's time as make and signoff printed it).
+faults 268 s (each stage's time as make and signoff printed it). That is
+within the shares of the plan: build and unit tests 3 minutes, rows 18,
+faults 5 and the drawn cells' configurations 4.
 
 The DC error reads 0 or 1 % FS (one bit in 200) because a second-order loop
 at a DC input of half full scale settles into a periodic pattern whose
