@@ -1,9 +1,9 @@
-CELLS := doorza_ota doorza_comparator doorza_rz_logic doorza_dac doorza_bias doorza_reset
+CELLS := doorza_ota doorza_comparator doorza_rz_logic doorza_dac doorza_bias doorza_reset doorza_trim_switch doorza_trim_driver
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/doorza.toml
 
-.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot model-plot dc-transfer overload modes sleep-settling plot-loop-gain crossings pending clean
+.PHONY: all loop netlists layout extract test unit signoff signoff-drawn signoff-loop tone plot layout-plot model-plot dc-transfer overload modes sleep-settling plot-loop-gain crossings model-crossings spectra accuracy pending clean
 
 all: loop
 
@@ -74,8 +74,21 @@ plot: netlists
 layout-plot: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT_GDS) doc/doorza_int1_layout.png
 
+# Transistor spectra at reltol 1e-4: four runs of about three hours side by side
+spectra: netlists layout
+	signoff sim datasheet/runs.toml spectrum --corner tt,ff_hot --at dbfs=-6,-1 -j 4
+
+# What the loop benches' reltol costs: a tone and a DC window at 1e-3 and 1e-4
+accuracy: netlists layout
+	signoff sim datasheet/runs.toml accuracy_tone accuracy_dc --corner tt --at rtol=1e-3,1e-4 -j 4
+
 crossings: netlists
 	tclsh scripts/crossings.tcl
+
+# The model bench on the schematic at ss with R and C low and at ff with R
+# and C high, at the design code and trimmed
+model-crossings: netlists
+	tclsh scripts/model_crossings.tcl
 
 # Datasheet runs of the extracted loop, and the first integrator's loop gain
 dc-transfer: netlists layout

@@ -28,3 +28,5 @@ vjoinb joinb 0 {window*vdd}
 
 * RESET SWITCHES OPEN
 vrst rst 0 0
+
+.include benches/trim_code.sp

@@ -8,6 +8,7 @@
 .include spice/doorza_int1.sp
 .include spice/doorza_int2.sp
 .include spice/doorza_modulator.sp
+.include benches/trim_code.sp
 
 .param period=488.28125n
 .param vcm_in=0.9
@@ -31,7 +32,8 @@ vip_lo vip_lo_src 0 {vcm_in+vin_lo/2}
 rip_lo vip_lo_src vip_lo 100
 vin_lo vin_lo_src 0 {vcm_in-vin_lo/2}
 rin_lo vin_lo_src vin_lo 100
-xlo vip_lo vin_lo clk vdd_lo vrp_lo_pin vrn_lo dout_lo vdd_lo 0 doorza_modulator
+xlo vip_lo vin_lo clk vdd_lo trim0 trim1 trim2 trim3 vrp_lo_pin vrn_lo dout_lo
++ vdd_lo 0 doorza_modulator
 cdout_lo dout_lo 0 50f
 
 * COPY AT +0.4 V
@@ -47,7 +49,8 @@ vip_hi vip_hi_src 0 {vcm_in+vin_hi/2}
 rip_hi vip_hi_src vip_hi 100
 vin_hi vin_hi_src 0 {vcm_in-vin_hi/2}
 rin_hi vin_hi_src vin_hi 100
-xhi vip_hi vin_hi clk vdd_hi vrp_hi_pin vrn_hi dout_hi vdd_hi 0 doorza_modulator
+xhi vip_hi vin_hi clk vdd_hi trim0 trim1 trim2 trim3 vrp_hi_pin vrn_hi dout_hi
++ vdd_hi 0 doorza_modulator
 cdout_hi dout_hi 0 50f
 
 * Integrator outputs start at mid-scale; the loop takes them from there.

@@ -16,8 +16,8 @@ ibias vdd ibias1 3.4u
 vcm vcm 0 {(vrefp+vrefn)/2}
 
 * FIRST INTEGRATOR
-xint1 vip vin x1p x1n sum1p sum1n vrp vrn up upb dn dnb join joinb rst vcm
-+ ibias1 vdd 0 doorza_int1
+xint1 vip vin x1p x1n sum1p sum1n vrp vrn up upb dn dnb join joinb rst trim0
++ trim1 trim2 trim3 vcm ibias1 vdd 0 doorza_int1
 rservo1p x1p sum1p 100G
 rservo1n x1n sum1n 100G
 

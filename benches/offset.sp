@@ -9,6 +9,7 @@ Doorza input offset of the first integrator with its DAC
 .include spice/doorza_int1.sp
 .include spice/doorza_int1_core.sp
 .include spice/doorza_int2.sp
+.include benches/trim_code.sp
 
 .param period=488.28125n
 .param vin_diff=0
@@ -44,9 +45,9 @@ ven en 0 pwl(0 0 1n 0 2n {vdd})
 xlogic clk en q qb ck up upb dn dnb join joinb logic_rst logic_rstb dout vrp vdd 0
 + doorza_rz_logic
 xint1 vip vin x1p x1n sum1p sum1n sum1n sum1p cms1 cms1 vrp vrn up upb dn dnb
-+ join joinb rst vcm ibias1 vdd 0 doorza_int1_core
++ join joinb rst trim0 trim1 trim2 trim3 vcm ibias1 vdd 0 doorza_int1_core
 xint2 x1p x1n x2p x2n sum2p sum2n sum2n sum2p cms2 cms2 vrp vrn up upb dn dnb
-+ join joinb rst vcm ibias2 vdd 0 doorza_int2_core
++ join joinb rst trim0 trim1 trim2 trim3 vcm ibias2 vdd 0 doorza_int2_core
 
 * The cells' own reset switches stay open; the logic's reset outputs are left
 * on their own nodes, because the bench's reset below sets the start.

@@ -1,7 +1,7 @@
 Doorza first OTA with its integrator load
 * gain_db is the OTA's own gain at 10 Hz; ugb_mhz and pm_deg are read where
 * the differential loop gain falls through 0 dB; cm_pm_deg likewise for the
-* CMFB loop.
+* CMFB loop, which is read again at trim codes 0 and 15.
 
 .param ac1=1 cm1=0 ac2=0 cm2=0
 .param window=0
@@ -39,5 +39,30 @@ let cm_pm_raw = 180 + cm_phase_x
 let cm_pm_deg = cm_pm_raw - 360 * floor((cm_pm_raw + 180) / 360)
 let cm_ugb_mhz = cm_ugb / 1e6
 print cm_ugb_mhz cm_pm_deg
+
+* CMFB LOOP AT THE ENDS OF THE TRIM RANGE
+alterparam trim_code=0
+reset
+ac dec 40 1 1g
+let cm_loop_0 = -v(cms1) / v(cmg1)
+let cm_db_0 = db(cm_loop_0)
+let cm_phase_0 = 180 / pi * cph(cm_loop_0)
+meas ac cm_ugb_code0 when cm_db_0=0 fall=last
+meas ac cm_phase_code0 find cm_phase_0 at=$&cm_ugb_code0
+let cm_pm_raw_0 = 180 + cm_phase_code0
+let cm_pm_code0_deg = cm_pm_raw_0 - 360 * floor((cm_pm_raw_0 + 180) / 360)
+print cm_pm_code0_deg
+
+alterparam trim_code=15
+reset
+ac dec 40 1 1g
+let cm_loop_15 = -v(cms1) / v(cmg1)
+let cm_db_15 = db(cm_loop_15)
+let cm_phase_15 = 180 / pi * cph(cm_loop_15)
+meas ac cm_ugb_code15 when cm_db_15=0 fall=last
+meas ac cm_phase_code15 find cm_phase_15 at=$&cm_ugb_code15
+let cm_pm_raw_15 = 180 + cm_phase_code15
+let cm_pm_code15_deg = cm_pm_raw_15 - 360 * floor((cm_pm_raw_15 + 180) / 360)
+print cm_pm_code15_deg
 .endc
 .end

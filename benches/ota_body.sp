@@ -13,7 +13,7 @@ xbias vdd vrp vrn vcm ibias1 ibias2 vdd 0 doorza_bias
 
 * FIRST INTEGRATOR
 xint1 vip vin x1p x1n sum1p sum1n gate1p gate1n cms1 cmg1 vrp vrn up upb dn dnb
-+ join joinb rst vcm ibias1 vdd 0 doorza_int1_core
++ join joinb rst trim0 trim1 trim2 trim3 vcm ibias1 vdd 0 doorza_int1_core
 vinj1p gate1p sum1n dc 0 ac {ac1/2}
 vinj1n gate1n sum1p dc 0 ac {ac1/2} 180
 vinj1cm cmg1 cms1 dc 0 ac {cm1}

@@ -7,6 +7,7 @@ Doorza loop overloaded at 1.25 of full scale for 100 clock cycles
 .include spice/doorza_int1.sp
 .include spice/doorza_int2.sp
 .include spice/doorza_modulator.sp
+.include benches/trim_code.sp
 
 .param period=488.28125n
 .param vcm_in=0.9
@@ -36,7 +37,7 @@ vin vin_src 0 pwl(0 {vcm_in-vin_normal/2} {t_up} {vcm_in-vin_normal/2} {t_up+1n}
 + {t_down} {vcm_in-vin_over/2} {t_down+1n} {vcm_in-vin_normal/2})
 rin vin_src vin 100
 
-xmod vip vin clk vdd vrp vrn dout vdd 0 doorza_modulator
+xmod vip vin clk vdd trim0 trim1 trim2 trim3 vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9

@@ -9,6 +9,7 @@ Doorza power-down: wake-up
 .include spice/doorza_int1.sp
 .include spice/doorza_int2.sp
 .include spice/doorza_modulator.sp
+.include benches/trim_code.sp
 
 .param period=488.28125n
 .param vcm_in=0.9
@@ -39,7 +40,7 @@ rip vip_src vip 100
 vin vin_src 0 {vcm_in-vin_dc/2}
 rin vin_src vin 100
 
-xmod vip vin clk en vrp vrn dout vdd 0 doorza_modulator
+xmod vip vin clk en trim0 trim1 trim2 trim3 vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9
 

@@ -13,7 +13,7 @@ vjoinb2 joinb2 0 0
 
 * SECOND INTEGRATOR
 xint2 x1p x1n x2p x2n sum2p sum2n gate2p gate2n cms2 cmg2 vrp vrn up2 upb2 up2 upb2
-+ join2 joinb2 rst vcm ibias2 vdd 0 doorza_int2_core
++ join2 joinb2 rst trim0 trim1 trim2 trim3 vcm ibias2 vdd 0 doorza_int2_core
 vinj2p gate2p sum2n dc 0 ac {ac2/2}
 vinj2n gate2n sum2p dc 0 ac {ac2/2} 180
 vinj2cm cmg2 cms2 dc 0 ac {cm2}

@@ -6,6 +6,7 @@
 .include spice/doorza_int1.sp
 .include spice/doorza_int2.sp
 .include spice/doorza_modulator.sp
+.include benches/trim_code.sp
 
 .param period=488.28125n
 .param vcm_in=0.9
@@ -26,7 +27,8 @@ rip vip_src vip 100
 vin vin_src 0 {vcm_in-vin_dc/2}
 rin vin_src vin 100
 
-xmod vip vin clk en vrp_macro vrn_macro dout vdd 0 doorza_modulator
+xmod vip vin clk en trim0 trim1 trim2 trim3 vrp_macro vrn_macro dout vdd 0
++ doorza_modulator
 cdout dout 0 50f
 
 .save v(clk) v(en) i(vdd) i(vrp) i(vrn) i(vrp_pin) i(vrn_pin)

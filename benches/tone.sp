@@ -4,6 +4,7 @@ Doorza loop with a 1 kHz tone at -6 dBFS
 .include spice/doorza_int1.sp
 .include spice/doorza_int2.sp
 .include spice/doorza_modulator.sp
+.include benches/trim_code.sp
 
 .param period=488.28125n
 .param amplitude=0.4
@@ -25,7 +26,7 @@ vin vin_src 0 sin(0.9 {-amplitude/2} {frequency} {period/4+64*period})
 rip vip_src vip 100
 rin vin_src vin 100
 
-xmod vip vin clk vdd vrp vrn dout vdd 0 doorza_modulator
+xmod vip vin clk vdd trim0 trim1 trim2 trim3 vrp vrn dout vdd 0 doorza_modulator
 cdout dout 0 50f
 
 .ic v(xmod.x1p)=0.9 v(xmod.x1n)=0.9 v(xmod.x2p)=0.9 v(xmod.x2n)=0.9

@@ -22,7 +22,7 @@ T {BIAS OUTPUTS} 2300 -720 0 0 0.4 0.4 {}
 T {1:1 copy of MP4} 2389 -492 0 1 0.2 0.2 {}
 T {1:1 copy of MP4} 2651 -492 0 0 0.2 0.2 {}
 T {COMMON-MODE DIVIDER} 200 40 0 0 0.4 0.4 {}
-T {8 matched 50 kOhm units, 2 uA from vrefp} 200 280 0 0 0.25 0.25 {}
+T {8 matched 300 kOhm units, 0.33 uA from vrefp} 200 280 0 0 0.25 0.25 {}
 T {1.5 pF, vcm noise} 915 312 0 0 0.2 0.2 {}
 T {lvt, W/L 40, moves vcm 0.15 mV} 1651 268 0 0 0.2 0.2 {}
 T {ENABLE} 2900 -720 0 0 0.4 0.4 {}
@@ -371,49 +371,49 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 330 180 3 0 {name=RD1
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 480 180 3 0 {name=RD2
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 630 180 3 0 {name=RD3
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 780 180 3 0 {name=RD4
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1020 180 3 0 {name=RD5
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1170 180 3 0 {name=RD6
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1320 180 3 0 {name=RD7
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1470 180 3 0 {name=RD8
 W=1
-L=153
+L=918
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {P SIDE} 80 -560 0 0 0.4 0.4 {}
 T {N SIDE} 400 -560 0 0 0.4 0.4 {}
-T {lvt, a few kOhm at the 0.9 V common mode at ss cold, tau well under 1 us on C} 80 -600 0 0 0.2 0.2 {}
+T {lvt; on the 0.9 V common mode 1.8 kOhm at tt, 0.83 kOhm at ff hot and 190 kOhm at ss cold (body effect)} 80 -600 0 0 0.2 0.2 {}
 T {nfet only: no well that a live input or reference could forward-bias with vdd off} 80 -620 0 0 0.2 0.2 {}
 T {minimum diffusion keeps the summing-node leakage at picoamps} 80 -640 0 0 0.2 0.2 {}
 N 220 -330 220 -400 {}

@@ -8,6 +8,18 @@ if {[info exists env(DOORZA_GDS)]} {
     set gds_out build/gds/doorza_int1.gds
 }
 
+# FLOORPLAN
+# The OTA ends at x = 158. A column of trim switches stands on each side of
+# the capacitor array, then the reset line and the DAC; the trim driver sits
+# above the output buses.
+set left_switch_x 160.0
+set cap_x0 193.5                   ;# left edge of the MIM in column 0
+set right_switch_x [expr {$cap_x0 + 7 * 14.01 + 10.27 + 2.6}]
+set rst_x [expr {$right_switch_x + 33.6}]        ;# past the right column's vss line
+set dac_dx [expr {$rst_x + 4.0 - 242.5}]                 ;# the DAC is drawn from x = 242.5
+set top_y 183.2                    ;# top of the trim driver
+set right_x [expr {292.0 + $dac_dx}]
+
 # HELPERS
 # Coordinates are microns in the frame of the cell being edited.
 
@@ -118,75 +130,504 @@ proc int1_resistors {} {
 }
 
 # INTEGRATING CAPACITORS
-# Two columns of four units, A = C1p (top sump, bottom outp) and
-# B = C1n (top sumn, bottom outn): column 0 reads A B B A downwards and
-# column 1 B A A B, the common-centroid quad turned on its side.
-# Bottom plates are joined on metal3 in the channels, top plates on metal5.
+# An 8 x 8 grid of 14.01 um pitch, counted from the bottom left. The fixed
+# units of 24.28 um take one 2 x 2 block each in columns 2-5 and keep the
+# common-centroid quad: A = C1p (top sump, bottom outp) and B = C1n (top
+# sumn, bottom outn), column pair 2-3 reading A B B A downwards and 4-5
+# B A A B. The 10.27 um trim units fill columns 0-1 and 6-7. The right band
+# is the left band turned by 180 degrees about the array's centre, so every
+# bit of every side has its centroid there, except bit 0, whose single unit
+# of each side sits on the two cells nearest the centre (A0 and B0). D is a
+# dummy with both plates on the output.
 
-set cap_x {178.62 213.86}
-set cap_y {153.73 121.95 90.17 58.39}
+set cap_pitch 14.01
+set cap_y0 48.0            ;# bottom edge of the MIM in row 0
+set trim_size 10.27
+set fixed_size 24.28
+
+# left band, rows 7 to 0 from the top, {column 0 column 1}
+set trim_band {
+    {A3 B3} {B2 A2} {A3 B3} {B1 A0} {A1 D} {B3 A3} {A2 B2} {B3 A3}
+}
+
+proc cap_left {col} { global cap_x0 cap_pitch; expr {$cap_x0 + $col * $cap_pitch} }
+proc cap_bottom {row} { global cap_y0 cap_pitch; expr {$cap_y0 + $row * $cap_pitch} }
+# centre of the channel under a row, where the top plates leave
+proc cap_channel {row} { expr {[cap_bottom $row] - 1.87} }
+
+# every trim unit as {name column row side bit}, side D for a dummy
+proc trim_units {} {
+    global trim_band
+    set units {}
+    set count [dict create]
+    foreach band {left right} {
+        for {set row 0} {$row < 8} {incr row} {
+            foreach col {0 1} {
+                set code [lindex $trim_band [expr {7 - $row}] $col]
+                if {$band eq "right"} {
+                    set row_here [expr {7 - $row}]
+                    set col_here [expr {7 - $col}]
+                    if {$code eq "A0"} { set code B0 }
+                } else {
+                    set row_here $row
+                    set col_here $col
+                }
+                if {$code eq "D"} {
+                    lappend units [list dummy_$band $col_here $row_here D 0]
+                    continue
+                }
+                set side [string index $code 0]
+                set bit [string index $code 1]
+                dict incr count $side$bit
+                lappend units [list $side$bit.[dict get $count $side$bit] $col_here $row_here $side $bit]
+            }
+        }
+    }
+    return $units
+}
+
+# Bottom plates drop by via2 in the 1.66 um where the plate runs past the
+# MIM on its right, onto one of two metal2 lines of their column: outn under
+# the MIM's right edge and outp in the gap beside it. The lines rise to the
+# output buses above the array.
+proc plate_via {right bottom net} {
+    set vx [expr {$right + 0.445}]
+    set vy [expr {$bottom + 1.0}]
+    dot via2 $vx $vy 0.4
+    if {$net eq "outp"} {
+        rect metal2 [expr {$vx - 0.3}] [expr {$vy - 0.2}] [expr {$right + 1.245}] [expr {$vy + 0.2}]
+    } else {
+        rect metal2 [expr {$right - 0.555}] [expr {$vy - 0.2}] [expr {$vx + 0.3}] [expr {$vy + 0.2}]
+    }
+}
+
+proc line_x {col net} {
+    global trim_size
+    set right [expr {[cap_left $col] + $trim_size}]
+    expr {$net eq "outp" ? $right + 1.095 : $right - 0.405}
+}
+
+proc column_line {col net y1 y2} {
+    set x [line_x $col $net]
+    rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
 
 proc int1_capacitors {} {
-    global cap_x cap_y
-    # 1.63 pF unit, four a side give C1 = 6.51 pF
-    device c1_unit sky130_fd_pr__cap_mim_m3_1 {w 28.38 l 28.38}
+    global trim_size fixed_size
+    # 22 of 30 parts of C1 fixed, four 1.194 pF units a side
+    device c1_fixed sky130_fd_pr__cap_mim_m3_1 {w 24.28 l 24.28}
+    # trim unit, 1/30 of C1 (0.217 pF)
+    device c1_trim sky130_fd_pr__cap_mim_m3_1 {w 10.27 l 10.27}
     load int1_capacitors
-    foreach x $cap_x {
-        foreach y $cap_y { place c1_unit 0 $x $y }
+
+    # FIXED UNITS
+    # {column row bottom top}
+    foreach {col row plate tab} {
+        2 6 outp sump  2 4 outn sumn  2 2 outn sumn  2 0 outp sump
+        4 6 outn sumn  4 4 outp sump  4 2 outp sump  4 0 outn sumn
+    } {
+        set left [cap_left $col]
+        set bottom [cap_bottom $row]
+        place c1_fixed 0 [expr {$left + 12.87}] [expr {$bottom + 12.14}]
+        plate_via [expr {$left + $fixed_size}] $bottom $plate
+
+        # Top plates: via4 never lands on the MIM contact, so each plate gets
+        # a metal4 tab into the channel below it and the via sits there.
+        set strap [fixed_strap $col $tab]
+        set vy [cap_channel $row]
+        rect metal4 [expr {$strap - 0.9}] [expr {$vy - 0.9}] [expr {$strap + 0.9}] [expr {$bottom + 0.365}]
+        dot via4 $strap $vy 1.6
     }
 
-    # bottom plates of the middle rows share metal3
-    rect metal3 163.5 104.4 193.74 107.7
-    rect metal3 198.74 104.4 228.98 107.7
-
-    # Bottom plates are reached only on their right-hand side, where the plate
-    # runs 1.66 um past the MIM (capm.11 wants 1.34 um to other metal3).
-    # outp: column 0 rows 0 and 3 in the centre channel, column 1 rows 1 and 2
-    # from the right channel by metal2
-    rect metal3 196.0 45.0 197.4 170.5
-    rect metal3 193.6 140.5 196.1 167.0
-    rect metal3 193.6 45.0 196.1 71.6
-    rect metal3 228.9 80.0 230.6 130.0
-    dot via2 229.8 100.0 0.4
-    rect metal2 196.3 99.6 230.2 100.4
-    dot via2 196.7 100.0 0.4
-    # outn: column 1 rows 0 and 3 in the right channel, column 0 rows 1 and 2
-    # from the centre channel by metal2
-    rect metal3 231.9 44.0 233.3 168.5
-    rect metal3 228.9 140.5 232.0 167.0
-    rect metal3 228.9 45.0 232.0 71.6
-    rect metal3 193.6 80.0 195.2 130.0
-    dot via2 194.4 115.0 0.4
-    rect metal2 194.0 114.6 233.0 115.4
-    dot via2 232.6 115.0 0.4
-
-    # Top plates: via4 never lands on the MIM contact, so each plate gets a
-    # metal4 tab into the gap below it and the via sits there.
-    foreach {x row} {168.2 0 168.2 3 188.2 1 188.2 2 203.2 0 203.2 3 223.2 1 223.2 2} {
-        set cy [lindex $cap_y $row]
-        set edge [expr {$cy - 13.995}]
-        set vy [expr {$row == 3 ? 43.2 : $edge - 1.9}]
-        rect metal4 [expr {$x - 0.9}] [expr {$vy - 0.9}] [expr {$x + 0.9}] [expr {$edge + 0.165}]
-        dot via4 $x $vy 1.6
+    # summing straps on metal5, each dropped onto its metal2 track
+    foreach {col net top} {2 sump 6 2 sumn 4 4 sump 4 4 sumn 6} {
+        set x [fixed_strap $col $net]
+        set y [expr {$net eq "sump" ? 33.3 : 31.3}]
+        rect metal5 [expr {$x - 1.2}] [expr {$y - 1.0}] [expr {$x + 1.2}] [expr {[cap_channel $top] + 1.0}]
+        dot via4 $x $y 1.6
+        dot via3 $x $y 0.8
+        dot via2 $x $y 0.4
     }
-    # sump straps on columns 0 and 1, joined by a metal5 bar
-    rect metal5 167.0 34.0 169.4 155.0
-    rect metal5 222.0 34.0 224.4 123.2
-    rect metal5 167.0 34.0 224.4 38.0
-    # sumn straps, joined by a metal4 bar under the sump straps
-    rect metal5 187.0 40.5 189.4 123.2
-    rect metal5 202.0 40.5 204.4 155.0
-    rect metal4 187.0 40.5 204.4 42.5
-    foreach x {188.2 203.2} { dot via4 $x 41.5 1.6 }
 
-    # drops to the metal2 summing tracks
-    dot via4 175.0 35.0 1.6
-    dot via3 175.0 35.0 0.8
-    rect metal3 174.5 32.8 175.5 35.5
-    contact via2 174.6 32.9 175.4 33.7
-    rect metal4 195.5 30.7 197.1 42.5
-    contact via3 195.7 30.9 196.9 31.7
-    contact via2 195.7 30.9 196.9 31.7
+    # TRIM UNITS
+    foreach unit [trim_units] {
+        lassign $unit name col row side bit
+        set left [cap_left $col]
+        set bottom [cap_bottom $row]
+        set right [expr {$left + $trim_size}]
+        place c1_trim 0 [expr {$left + 5.865}] [expr {$bottom + 5.135}]
+        if {$side eq "D"} {
+            # top plate joined to the bottom plate's metal4 strip
+            rect metal4 [expr {$right - 1.0}] [expr {$bottom + 1.0}] [expr {$right + 1.4}] [expr {$bottom + 2.0}]
+            plate_via $right $bottom [expr {$col < 4 ? "outp" : "outn"}]
+            continue
+        }
+        plate_via $right $bottom [expr {$side eq "A" ? "outp" : "outn"}]
+    }
+
+    # column lines up to the output buses; two reach down to the reset switches
+    foreach col {0 1 3 5 6 7} {
+        foreach {net bus} {outn 168.0 outp 170.0} {
+            set bottom [expr {[cap_bottom 0] + 0.75}]
+            if {"$col $net" in {"3 outp" "5 outn"}} { set bottom 44.5 }
+            column_line $col $net $bottom [expr {$bus + 0.3}]
+            dot via2 [line_x $col $net] $bus 0.4
+        }
+    }
+}
+
+# Strap of one summing node over a fixed column pair: sump on the left
+# quarter and sumn on the right, so that each pair is the 180-degree image of
+# the other.
+proc fixed_strap {col net} {
+    global fixed_size
+    set quarter [expr {$net eq "sump" ? 0.25 : 0.75}]
+    expr {[cap_left $col] + $quarter * $fixed_size}
+}
+
+# TRIM SWITCHES
+# One cell a unit, both switches nfets on the cell's vss rail: MS joins the
+# unit node a to the summing node while the bit is set, MP parks a on the
+# output while it is clear. t, tb, sum and out arrive on four metal3 spines
+# along one side of the cell (its margin), a on metal4 at the other side.
+# Metal2 lines in the cell, from the bottom: tb, sum, out, a and t.
+
+set switch_width 10.8
+set switch_spines {t 0.4 tb 1.2 sum 2.0 out 2.8}
+set switch_lines {tb 2.2 sum 3.2 out 6.0 a 9.0 t 10.8}
+
+proc switch_line {net} { global switch_lines; dict get $switch_lines $net }
+
+proc trim_switch_cell {} {
+    global switch_width switch_spines
+    # lvt 40/0.15 as four fingers of 10, 3.5 kOhm at ss_cold on the 0.9 V
+    # summing node; sum on the two inner stripes
+    device trim_ms sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.15 nf 4}
+    # 0.42/0.5: it only parks the plate, and is long against leakage
+    device trim_mp sky130_fd_pr__nfet_01v8 {w 0.42 l 0.5 nf 1 topc 0}
+
+    load trim_switch
+    rect metal1 0 0 $switch_width 0.4
+
+    # MS, with its ring 0.3 um over the rail. The generator contacts fingers
+    # 1 and 3 at the top and 0 and 2 at the bottom, so the two bars are
+    # joined by a metal1 loop on the margin side.
+    set cx 5.3
+    set cy 6.57
+    place trim_ms 0 $cx $cy
+    foreach k {0 2 4} { dot via1 [expr {$cx - 0.96 + 0.48 * $k}] [switch_line a] 0.26 }
+    foreach k {1 3} { dot via1 [expr {$cx - 0.96 + 0.48 * $k}] [switch_line sum] 0.26 }
+    set loop [expr {$cx - 1.9}]
+    rect metal1 [expr {$loop - 0.15}] [expr {$cy + 5.16}] [expr {$cx + 0.865}] [expr {$cy + 5.42}]
+    rect metal1 [expr {$loop - 0.15}] [expr {$cy - 5.42}] [expr {$cx + 0.385}] [expr {$cy - 5.16}]
+    rect metal1 [expr {$loop - 0.15}] [expr {$cy - 5.42}] [expr {$loop + 0.15}] [expr {$cy + 5.42}]
+    dot via1 $loop [switch_line t] 0.26
+    # ring to the rail on the far side
+    set ring [expr {$cx + 1.53}]
+    dot mcon $ring [expr {$cy - 4.0}] 0.17
+    rect metal1 [expr {$ring - 0.165}] 0.2 [expr {$ring + 0.165}] [expr {$cy - 3.835}]
+
+    # MP: stripes up to a and out, gate down to tb, ring to the rail
+    set px [expr {$cx + 3.015}]
+    set py 4.2
+    place trim_mp 0 $px [expr {$py - 0.155}]
+    foreach {dx net} {-0.395 a 0.395 out} {
+        set x [expr {$px + $dx}]
+        rect metal1 [expr {$x - 0.115}] [expr {$py - 0.21}] [expr {$x + 0.115}] [expr {[switch_line $net] + 0.17}]
+        dot via1 $x [switch_line $net] 0.26
+    }
+    rect metal1 [expr {$px - 0.145}] [expr {[switch_line tb] - 0.17}] [expr {$px + 0.145}] [expr {$py - 0.37}]
+    dot via1 $px [switch_line tb] 0.26
+    set ring [expr {$px + 0.965}]
+    dot mcon $ring $py 0.17
+    rect metal1 [expr {$ring - 0.165}] 0.2 [expr {$ring + 0.165}] [expr {$py + 0.165}]
+
+    # lines from the spines, and a to the unit node's via stack
+    set ends [list tb [expr {$px + 0.17}] sum [expr {$cx + 0.65}] out [expr {$px + 0.565}] t [expr {$loop + 0.17}]]
+    foreach {net end} $ends {
+        set y [switch_line $net]
+        set spine [dict get $switch_spines $net]
+        rect metal2 [expr {$spine - 0.3}] [expr {$y - 0.15}] $end [expr {$y + 0.15}]
+        dot via2 $spine $y 0.4
+    }
+    set ax [expr {$switch_width - 0.75}]
+    rect metal2 [expr {$cx - 1.13}] [expr {[switch_line a] - 0.15}] [expr {$ax + 0.3}] [expr {[switch_line a] + 0.15}]
+    dot via2 $ax [switch_line a] 0.4
+    dot via3 $ax [switch_line a] 0.8
+    foreach {net x} $switch_spines {
+        rect metal3 [expr {$x - 0.15}] 0.6 [expr {$x + 0.15}] 11.2
+    }
+}
+
+# SWITCH COLUMNS
+# Left column from the OTA side: the vss line, the outer units' cells
+# (turned over), the line bundle, the inner units' cells, then the array.
+# The right column is its mirror image. Each unit node leaves its MIM on a
+# metal4 tab into the channel below it and runs on metal4 to its cell.
+
+set bundle_gates {t0 t1 t2 t3 tb0 tb1 tb2 tb3}   ;# metal2, 0.6 um pitch
+# Each summing line lies beside its own output line, so the bundle couples
+# no output to the other side's summing node.
+set bundle_nets {outp sump sumn outn}           ;# metal3, 0.9 um pitch
+set bundle_width 8.2
+# link heights in a cell, {near far}, clear of the cell's metal2 lines
+set link_y {t {3.8 7.4} tb {4.4 8.0} sum {5.0 8.6} out {6.8 9.2}}
+
+proc bundle_x {net} {
+    global bundle_gates bundle_nets
+    set k [lsearch $bundle_gates $net]
+    if {$k >= 0} { return [expr {0.15 + 0.6 * $k}] }
+    expr {5.0 + 0.9 * [lsearch $bundle_nets $net]}
+}
+
+# bottom of a row of cells: 13.71 um of cell and 0.3 um to the next row
+proc switch_row_y {row} { expr {[cap_bottom $row] - 4.5} }
+
+# x of the vss line, of the far cells, the bundle and the near cells, and
+# dir = 1 where the array lies to the right
+proc column_layout {side} {
+    global left_switch_x right_switch_x switch_width bundle_width
+    if {$side eq "left"} {
+        set far [expr {$left_switch_x + 1.0}]
+        set bundle [expr {$far + $switch_width + 0.5}]
+        set near [expr {$bundle + $bundle_width + 0.3}]
+        return [dict create vss [expr {$left_switch_x + 0.4}] far $far bundle $bundle near $near dir 1]
+    }
+    set near $right_switch_x
+    set bundle [expr {$near + $switch_width + 0.3}]
+    set far [expr {$bundle + $bundle_width + 0.5}]
+    return [dict create vss [expr {$far + $switch_width + 0.6}] far $far bundle $bundle near $near dir -1]
+}
+
+proc column_line_x {side net} {
+    expr {[dict get [column_layout $side] bundle] + [bundle_x $net]}
+}
+
+# A cell is drawn with its margin on the left; where the bundle lies to its
+# right it is placed turned over.
+proc cell_flipped {column which} {
+    expr {($which eq "far") == ([dict get $column dir] > 0)}
+}
+
+proc cell_x {column which local} {
+    global switch_width
+    set x [dict get $column $which]
+    expr {[cell_flipped $column $which] ? $x + $switch_width - $local : $x + $local}
+}
+
+# metal1 from a bundle line to a spine, at a height of its own
+proc switch_link {column which row net line} {
+    global link_y switch_spines
+    set y [expr {[switch_row_y $row] + [lindex [dict get $link_y $net] [expr {$which eq "far"}]]}]
+    set x1 [expr {[dict get $column bundle] + [bundle_x $line]}]
+    set x2 [cell_x $column $which [dict get $switch_spines $net]]
+    rect metal1 [expr {min($x1, $x2) - 0.17}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.17}] [expr {$y + 0.15}]
+    dot via1 $x1 $y 0.26
+    if {$line ni {t0 t1 t2 t3 tb0 tb1 tb2 tb3}} { dot via2 $x1 $y 0.4 }
+    dot via1 $x2 $y 0.26
+    dot via2 $x2 $y 0.4
+}
+
+# metal4 path through corner points {x y x y ...}, 0.4 um wide
+proc m4_path {points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        rect metal4 [expr {min($x1, $x2) - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    }
+}
+
+proc int1_trim {} {
+    global switch_width bundle_gates bundle_nets
+    trim_switch_cell
+    load int1_trim
+
+    foreach unit [trim_units] {
+        lassign $unit name col row side bit
+        if {$side eq "D"} continue
+        set column [column_layout [expr {$col < 4 ? "left" : "right"}]]
+        set dir [dict get $column dir]
+        set outer [expr {$col == 0 || $col == 7}]
+        set which [expr {$outer ? "far" : "near"}]
+        set y0 [switch_row_y $row]
+        set x [dict get $column $which]
+        if {[cell_flipped $column $which]} {
+            place trim_switch h [expr {$x + $switch_width}] $y0
+        } else {
+            place trim_switch 0 $x $y0
+        }
+
+        set sum [expr {$side eq "A" ? "sump" : "sumn"}]
+        set out [expr {$side eq "A" ? "outp" : "outn"}]
+        foreach {net line} [list t t$bit tb tb$bit sum $sum out $out] {
+            switch_link $column $which $row $net $line
+        }
+
+        # Unit node: the inner unit's wire runs low in the channel and turns
+        # up at its cell; the outer unit's runs high, turns up before the
+        # near cell and crosses it above the near cell's via stack.
+        set tab [expr {[cap_left $col] + ($dir > 0 ? 2.0 : 8.27)}]
+        set plate [expr {[cap_bottom $row] + 0.2}]
+        set channel [cap_channel $row]
+        set stack_x [cell_x $column $which [expr {$switch_width - 0.75}]]
+        set stack_y [expr {$y0 + [switch_line a]}]
+        if {$outer} {
+            set wire [expr {$channel + 0.6}]
+            set turn [expr {[dict get $column near] + ($dir > 0 ? $switch_width + 0.35 : -0.35)}]
+            set high [expr {$stack_y + 1.2}]
+            m4_path [list $tab $plate $tab $wire $turn $wire $turn $high $stack_x $high $stack_x $stack_y]
+        } else {
+            set wire [expr {$channel - 0.6}]
+            m4_path [list $tab $plate $tab $wire $stack_x $wire $stack_x $stack_y]
+        }
+    }
+
+    foreach side {left right} {
+        set column [column_layout $side]
+
+        # vss rail of every row, from the vss line across both cells
+        set vss [dict get $column vss]
+        set x1 [expr {min($vss - 0.3, [dict get $column far], [dict get $column near])}]
+        set x2 [expr {max($vss + 0.3, [dict get $column far] + $switch_width, [dict get $column near] + $switch_width)}]
+        for {set row 0} {$row < 8} {incr row} {
+            set y0 [switch_row_y $row]
+            rect metal1 $x1 $y0 $x2 [expr {$y0 + 0.4}]
+            dot via1 $vss [expr {$y0 + 0.2}] 0.26
+        }
+        rect metal2 [expr {$vss - 0.2}] 41.3 [expr {$vss + 0.2}] [expr {[switch_row_y 7] + 0.4}]
+        dot via1 $vss 41.5 0.26
+
+        # Bundle: gate lines up to the driver's lines, summing lines down to
+        # their tracks, output lines up to their buses, outp under outn's.
+        set bottom [expr {[switch_row_y 0] + 1.0}]
+        set top [expr {[switch_row_y 7] + 12.0}]
+        foreach net $bundle_gates {
+            set x [column_line_x $side $net]
+            set y [gate_line_y $net]
+            rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$y + 0.17}]
+            dot via1 $x $y 0.26
+        }
+        foreach net $bundle_nets {
+            set x [column_line_x $side $net]
+            switch $net {
+                sump { set y1 33.06; set y2 $top; dot via2 $x 33.3 0.4 }
+                sumn { set y1 31.06; set y2 $top; dot via2 $x 31.3 0.4 }
+                outp { set y1 $bottom; set y2 166.5 }
+                outn { set y1 $bottom; set y2 168.5 }
+            }
+            rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        }
+        set x [column_line_x $side outp]
+        dot via2 $x 166.5 0.4
+        rect metal2 [expr {$x - 0.15}] 166.3 [expr {$x + 0.15}] 170.3
+        dot via2 $x 170.0 0.4
+    }
+}
+
+# TRIM DRIVER
+# Two inverters a bit in one row, all devices 0.42/0.5 um as in the trim
+# driver schematic: the first turns the pin into tb, the second tb into t.
+# nfets stand on a vss rail at the bottom, pfets hang from a vdd rail at the
+# top, and each pair's gates meet between them. Sources run straight to the
+# rails; drains join on metal2 at the right and the output drops to its gate
+# line under the driver, which carries it to both columns.
+
+set driver_y 176.2          ;# bottom of the driver's vss rail
+set driver_x 197.0          ;# first inverter's centre
+set driver_pitch 3.6
+set driver_height 7.0
+set driver_w 0.42
+set driver_l 0.5
+
+# gate lines to both columns, metal1 under the driver
+proc gate_line_y {net} {
+    global bundle_gates
+    expr {171.2 + 0.6 * [lsearch $bundle_gates $net]}
+}
+
+proc driver_x {bit stage} {
+    global driver_x driver_pitch
+    expr {$driver_x + (2 * $bit + $stage) * $driver_pitch}
+}
+
+proc int1_driver {} {
+    global driver_y driver_height driver_w driver_l bundle_gates
+    # 0.42/0.5: static lines, long against leakage while the macro sleeps;
+    # gate contacts face each other between the rows
+    device driver_n sky130_fd_pr__nfet_01v8 [list w $driver_w l $driver_l nf 1 botc 0]
+    device driver_p sky130_fd_pr__pfet_01v8 [list w $driver_w l $driver_l nf 1 topc 0]
+
+    load int1_driver
+    set bottom $driver_y
+    set top [expr {$driver_y + $driver_height}]
+    set w $driver_w
+    set stripe [expr {($driver_l + 0.29) / 2.0}]
+    set ring [expr {$stripe + 0.57}]
+    rect metal1 [expr {[driver_x 0 0] - 2.2}] $bottom [expr {[driver_x 3 1] + 1.6}] [expr {$bottom + 0.4}]
+    rect metal1 [expr {[driver_x 0 0] - 2.2}] [expr {$top - 0.4}] [expr {[driver_x 3 1] + 1.6}] $top
+    # one n-well for the row, because single wells would stand 1.1 um apart
+    set well_y [expr {$top - 0.6 - $w / 2.0 - 1.1 - 0.18}]
+    rect nwell [expr {[driver_x 0 0] - 1.23}] [expr {$well_y - 1.13}] [expr {[driver_x 3 1] + 1.23}] [expr {$well_y + 1.13}]
+
+    for {set bit 0} {$bit < 4} {incr bit} {
+        foreach stage {0 1} {
+            set cx [driver_x $bit $stage]
+            # Diffusion centres; the generator centres a device that lacks
+            # one row of gate contacts 0.155 um (nfet) or 0.18 um (pfet) off.
+            set yn [expr {$bottom + 0.6 + $w / 2.0 + 0.87}]
+            set yp [expr {$top - 0.6 - $w / 2.0 - 1.1}]
+            place driver_n 0 $cx [expr {$yn + 0.155}]
+            place driver_p 0 $cx [expr {$yp - 0.18}]
+
+            # gates
+            set gate_low [expr {$yn + $w / 2.0 + 0.16}]
+            set gate_high [expr {$yp - $w / 2.0 - 0.235}]
+            rect metal1 [expr {$cx - 0.145}] $gate_low [expr {$cx + 0.145}] $gate_high
+            set mid [expr {($gate_low + $gate_high) / 2.0}]
+            dot via1 $cx $mid 0.26
+
+            # sources
+            set sx [expr {$cx - $stripe}]
+            rect metal1 [expr {$sx - 0.115}] [expr {$bottom + 0.2}] [expr {$sx + 0.115}] $yn
+            rect metal1 [expr {$sx - 0.115}] $yp [expr {$sx + 0.115}] [expr {$top - 0.2}]
+
+            # drains, with their stripes carried 0.3 um away from the gate
+            # pad for the via's enclosure
+            set dx [expr {$cx + $stripe}]
+            set out_x [expr {$cx + 1.15}]
+            set net [expr {$stage == 0 ? "tb$bit" : "t$bit"}]
+            set line [gate_line_y $net]
+            foreach y [list $yn $yp] side {-1 1} {
+                set far [expr {$y + 0.3 * $side}]
+                rect metal1 [expr {$dx - 0.115}] [expr {min($y - 0.215, $far)}] [expr {$dx + 0.115}] [expr {max($y + 0.215, $far)}]
+                dot via1 $dx $y 0.26
+                rect metal2 [expr {$dx - 0.17}] [expr {$y - 0.15}] $out_x [expr {$y + 0.15}]
+            }
+            rect metal2 [expr {$out_x - 0.15}] [expr {$line - 0.17}] [expr {$out_x + 0.15}] [expr {$yp + 0.15}]
+            dot via1 $out_x $line 0.26
+
+            # tap rings
+            foreach {y rail} [list $yn [expr {$bottom + 0.2}] $yp [expr {$top - 0.2}]] {
+                set x [expr {$cx - $ring}]
+                dot mcon $x $y 0.17
+                rect metal1 [expr {$x - 0.165}] [expr {min($y, $rail) - 0.165}] [expr {$x + 0.165}] [expr {max($y, $rail) + 0.165}]
+            }
+
+            # input: the pin for the first stage, tb for the second
+            if {$stage == 0} {
+                set in_x [expr {$cx - 1.75}]
+                rect metal2 [expr {$in_x - 0.15}] [expr {$mid - 0.15}] [expr {$cx + 0.17}] [expr {$mid + 0.15}]
+                rect metal2 [expr {$in_x - 0.15}] [expr {$mid - 0.15}] [expr {$in_x + 0.15}] $top
+            } else {
+                set previous [expr {[driver_x $bit 0] + 1.15}]
+                rect metal2 [expr {$previous - 0.15}] [expr {$mid - 0.15}] [expr {$cx + 0.17}] [expr {$mid + 0.15}]
+            }
+        }
+    }
+
+    # gate lines
+    foreach net $bundle_gates {
+        set y [gate_line_y $net]
+        rect metal1 [column_line_x left $net] [expr {$y - 0.15}] [column_line_x right $net] [expr {$y + 0.15}]
+    }
 }
 
 # DAC SWITCHES
@@ -317,10 +758,11 @@ proc int1_dac {} {
 }
 
 # RESET SWITCHES
-# One lvt nfet across each integrating capacitor, in the strip
-# between the summing tracks and the vss rail, C1p's under the centre channel
-# and C1n's under the right channel. Each output rises on metal3 to its bottom
-# plates, and each summing-side stripe drops straight onto its track.
+# One lvt nfet across each integrating capacitor, in the strip between the
+# summing tracks and the vss rail, C1p's under the outp line of the left fixed
+# column and C1n's under the outn line of the right one. Each output rises on
+# metal3 to its line, and each summing-side stripe drops straight onto its
+# track.
 
 set reset_y 36.0   ;# diffusion centre of the reset devices
 
@@ -337,6 +779,7 @@ proc reset_gate {x sum_y} {
     dot via1 $x $y 0.26
     dot via2 $x $y 0.4
     rect metal3 [expr {$x - 0.4}] [expr {$y - 0.24}] [expr {$x + 0.4}] 45.5
+    dot via2 $x 45.0 0.4
 
     # summing node
     set sx [expr {$xn - 0.22}]
@@ -359,12 +802,14 @@ proc int1_reset {} {
     device reset_nmos sky130_fd_pr__nfet_01v8_lvt {w 2 l 0.15 nf 1 botc 0}
 
     load int1_reset
-    reset_gate 194.65 33.3
-    reset_gate 232.6 31.3
+    set outp_x [line_x 3 outp]
+    reset_gate $outp_x 33.3
+    reset_gate [line_x 5 outn] 31.3
 
     # rst to the channel beside the DAC
-    rect metal2 192.8 38.75 237.9 39.15
-    rect metal2 237.5 38.75 237.9 172.0
+    global rst_x top_y
+    rect metal2 [expr {$outp_x - 1.85}] 38.75 [expr {$rst_x + 0.2}] 39.15
+    rect metal2 [expr {$rst_x - 0.2}] 38.75 [expr {$rst_x + 0.2}] $top_y
 }
 
 # OTA
@@ -899,6 +1344,8 @@ proc draw_int1_ota {} {
 
 int1_resistors
 int1_capacitors
+int1_trim
+int1_driver
 int1_dac
 int1_reset
 draw_int1_ota
@@ -909,14 +1356,22 @@ set ota_y 40.0
 place int1_ota 0 $ota_x $ota_y
 place int1_resistors 90v 145.0 16.0
 place int1_capacitors 0 0 0
-place int1_dac 0 0 0
+place int1_trim 0 0 0
+place int1_driver 0 0 0
+place int1_dac 0 $dac_dx 0
 place int1_reset 0 0 0
 
 # summing nodes: sumn on the lower track, sump above it
 rect metal2 78.0 30.8 284.25 31.8
 rect metal2 78.0 30.8 79.0 43.0
-rect metal2 87.0 32.8 285.45 33.8
+rect metal2 87.0 32.8 [expr {[column_line_x right sump] + 0.3}] 33.8
 rect metal2 87.0 32.8 88.0 43.0
+
+# The resistors' sump track blocks sumn's at x = 285, so sumn reaches the
+# right column on metal3.
+set x [column_line_x right sumn]
+rect metal3 283.26 31.06 [expr {$x + 0.15}] 31.54
+dot via2 283.5 31.3 0.4
 
 # OTA bias and common mode to the left edge
 rect metal2 18.0 36.5 19.0 43.0
@@ -929,54 +1384,78 @@ rect metal2 68.0 157.0 69.0 162.5
 rect metal2 97.0 157.0 98.0 162.5
 rect metal2 68.0 161.5 98.0 162.5
 
-# outputs to the capacitors and the left edge
+# outputs to the left edge and across the top of the array
+set bus_end [expr {[column_line_x right outn] + 0.5}]
 rect metal2 18.0 157.0 19.0 170.5
 contact via2 18.1 169.6 18.9 170.4
-rect metal3 0 169.5 197.4 170.5
+rect metal3 0 169.5 $bus_end 170.5
 rect metal2 147.0 157.0 148.0 168.5
 contact via2 147.1 167.6 147.9 168.4
-rect metal3 0 167.5 148.0 168.5
-rect metal2 147.0 167.5 233.3 168.5
-contact via2 232.2 167.6 233.0 168.4
+rect metal3 0 167.5 $bus_end 168.5
 
 # supplies: OTA rails extended to the left edge and under the capacitors
 rect metal1 0.3 40.0 8.0 43.0
-rect metal1 158.0 40.0 291.0 43.0
+rect metal1 158.0 40.0 $right_x 43.0
 rect metal1 0.3 157.0 8.0 160.0
-rect metal1 158.0 157.0 291.0 160.0
+rect metal1 158.0 157.0 $right_x 160.0
 rect metal1 0.3 1.1 1.3 43.0
 rect metal1 0.3 1.1 26.0 2.1
 
-# resistor terminals: inputs to the right edge, heads up to the DAC buses
-rect metal1 286.0 5.355 292.0 5.855
-rect metal1 286.0 7.245 292.0 7.745
-rect metal1 286.0 9.135 289.1 9.635
-dot via1 288.8 9.385 0.26
-rect metal2 288.6 9.2 289.0 47.6
-rect metal1 286.0 11.025 287.7 11.525
-dot via1 287.4 11.275 0.26
-rect metal2 287.2 11.1 287.6 45.4
-rect metal2 262.1 44.8 287.6 45.4
-rect metal2 262.1 44.8 262.5 47.6
+# resistor terminals: inputs to the right edge, heads along the bottom to the DAC buses
+proc shifted {x} { global dac_dx; expr {$x + $dac_dx} }
+rect metal1 286.0 5.355 $right_x 5.855
+rect metal1 286.0 7.245 $right_x 7.745
+rect metal1 286.0 9.135 [shifted 289.1] 9.635
+dot via1 [shifted 288.8] 9.385 0.26
+rect metal2 [shifted 288.6] 9.2 [shifted 289.0] 47.6
+rect metal1 286.0 11.025 [shifted 287.7] 11.525
+dot via1 [shifted 287.4] 11.275 0.26
+rect metal2 [shifted 287.2] 11.1 [shifted 287.6] 45.4
+rect metal2 [shifted 262.1] 44.8 [shifted 287.6] 45.4
+rect metal2 [shifted 262.1] 44.8 [shifted 262.5] 47.6
+
+# trim driver: vss up the left column's vss line, vdd up from the rail
+set vss_x [dict get [column_layout left] vss]
+set vdd_x [expr {$vss_x + 0.7}]
+set rail_end [expr {[driver_x 0 0] - 2.0}]
+rect metal2 [expr {$vss_x - 0.2}] 140.0 [expr {$vss_x + 0.2}] [expr {$driver_y + 0.4}]
+dot via1 $vss_x [expr {$driver_y + 0.2}] 0.26
+rect metal1 [expr {$vss_x - 0.2}] $driver_y $rail_end [expr {$driver_y + 0.4}]
+set y [expr {$driver_y + $driver_height - 0.2}]
+rect metal2 [expr {$vdd_x - 0.2}] 158.3 [expr {$vdd_x + 0.2}] [expr {$y + 0.2}]
+dot via1 $vdd_x 158.5 0.26
+dot via1 $vdd_x $y 0.26
+rect metal1 [expr {$vdd_x - 0.2}] [expr {$y - 0.2}] $rail_end [expr {$y + 0.2}]
+
+# DAC lines up to the top edge
+foreach x {242.7 244.8 251.8 254.73 263.3 271.87 281.8} {
+    rect metal2 [shifted $x] 171.0 [shifted [expr {$x + 0.4}]] $top_y
+}
+rect metal3 [shifted 263.3] 171.0 [shifted 263.7] $top_y
 
 # PORT LABELS
-tag vinp metal1 291.0 5.355 292.0 5.855
-tag vinn metal1 291.0 7.245 292.0 7.745
+tag vinp metal1 [expr {$right_x - 1.0}] 5.355 $right_x 5.855
+tag vinn metal1 [expr {$right_x - 1.0}] 7.245 $right_x 7.745
 tag outp metal3 0 169.5 1.0 170.5
 tag outn metal3 0 167.5 1.0 168.5
 tag sump metal2 120.0 32.8 121.0 33.8
 tag sumn metal2 120.0 30.8 121.0 31.8
-tag headp metal2 287.2 20.0 287.6 21.0
-tag headn metal2 288.6 20.0 289.0 21.0
-tag vrefp metal2 242.7 171.0 243.1 172.0
-tag vrefn metal2 251.8 171.0 252.2 172.0
-tag upb metal2 244.8 171.0 245.2 172.0
-tag dn metal2 254.73 171.0 255.13 172.0
-tag join metal3 263.3 171.0 263.7 172.0
-tag joinb metal2 263.3 169.0 263.7 170.0
-tag up metal2 271.87 171.0 272.27 172.0
-tag dnb metal2 281.8 171.0 282.2 172.0
-tag rst metal2 237.5 171.0 237.9 172.0
+tag headp metal2 [shifted 287.2] 20.0 [shifted 287.6] 21.0
+tag headn metal2 [shifted 288.6] 20.0 [shifted 289.0] 21.0
+set pin_y [expr {$top_y - 1.0}]
+tag vrefp metal2 [shifted 242.7] $pin_y [shifted 243.1] $top_y
+tag vrefn metal2 [shifted 251.8] $pin_y [shifted 252.2] $top_y
+tag upb metal2 [shifted 244.8] $pin_y [shifted 245.2] $top_y
+tag dn metal2 [shifted 254.73] $pin_y [shifted 255.13] $top_y
+tag join metal3 [shifted 263.3] $pin_y [shifted 263.7] $top_y
+tag joinb metal2 [shifted 263.3] 169.0 [shifted 263.7] 170.0
+tag up metal2 [shifted 271.87] $pin_y [shifted 272.27] $top_y
+tag dnb metal2 [shifted 281.8] $pin_y [shifted 282.2] $top_y
+tag rst metal2 [expr {$rst_x - 0.2}] $pin_y [expr {$rst_x + 0.2}] $top_y
+for {set bit 0} {$bit < 4} {incr bit} {
+    set x [expr {[driver_x $bit 0] - 1.75}]
+    tag trim$bit metal2 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] $top_y
+}
 tag vcm metal2 0 34.5 1.0 35.5
 tag ibias metal2 0 36.5 1.0 37.5
 tag vdd metal1 0.3 157.0 1.3 160.0

@@ -85,17 +85,26 @@ proc command_deck::write {root bench path} {
     return $path
 }
 
-# Runs ngspice on a deck in its folder. Returns the output; any error line,
-# missing vector or subcircuit redefinition is a failure.
-proc command_deck::run {path} {
+# Starts ngspice on a deck in its folder, its output going to the deck's
+# log, and returns the channel that command_deck::finish waits on.
+proc command_deck::start {path} {
     set here [pwd]
     cd [file dirname $path]
-    set code [catch {exec ngspice -b [file tail $path] 2>@1} output]
+    set log [file rootname [file tail $path]].log
+    set code [catch {open |[list ngspice -b [file tail $path] >& $log] w} channel]
     cd $here
+    if {$code} {
+        error "ngspice did not start on [file tail $path]: $channel"
+    }
+    return $channel
+}
+
+# Waits for a started deck and returns its output; any error line, missing
+# vector or subcircuit redefinition is a failure.
+proc command_deck::finish {path channel} {
+    set code [catch {close $channel}]
     set log [file rootname $path].log
-    set channel [open $log w]
-    puts $channel $output
-    close $channel
+    set output [read_file $log]
     if {$code} {
         error "ngspice failed on [file tail $path], see $log"
     }
@@ -110,6 +119,11 @@ proc command_deck::run {path} {
         }
     }
     return $output
+}
+
+# Runs ngspice on a deck in its folder and returns the output
+proc command_deck::run {path} {
+    return [finish $path [start $path]]
 }
 
 # The figures named from ngspice's output, as a dict; a missing or

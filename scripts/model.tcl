@@ -2,7 +2,8 @@
 # Model bench: runs the block decks at this corner, sets the real-number
 # model from their figures, and sweeps a tone's amplitude around the peak
 # SNDR with and without 100 ps of jitter and with the DAC's edge asymmetry
-# doubled.
+# doubled. It then searches the capacitor trim code, runs the OTA and edge
+# decks again at that code, and sweeps the trimmed model.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -10,6 +11,7 @@ source [file join $here model_parameters.tcl]
 source [file join $here model_run.tcl]
 source [file join $here spectrum.tcl]
 source [file join $here density.tcl]
+source [file join $here model_trim.tcl]
 
 set settle 256
 set length 65536
@@ -18,8 +20,13 @@ set band_bin 512           ;# 16 kHz
 set full_scale 0.8         ;# V differential
 set sweep_dbfs {-12 -9 -7 -6 -5 -4 -3 -2 -1.5 -1}
 set jitter 100e-12         ;# rms on each window edge
+set trim_dbfs {-7 -6 -5 -4 -3 -2 -1.5 -1}
 
 proc fail {message} {
+    global trim_runs
+    if {[info exists trim_runs]} {
+        model_trim::stop $trim_runs
+    }
     puts stderr "model: $message"
     exit 1
 }
@@ -43,6 +50,22 @@ if {[catch {
 }
 dict for {name value} $parameters {
     puts stderr [format "parameter %-13s %.6g" $name $value]
+}
+
+# TRIM SEARCH
+# The search is the trim bench's own AC run of both integrators at every
+# code, repeated here because benches share no results. The edge deck at the
+# chosen code runs in the background while the model runs at code 8, which
+# keeps the bench within 5 minutes a corner. A failure here is reported
+# after the figures at code 8.
+set trim_error ""
+if {[catch {
+    set search_folder [file join $directory trim_search]
+    file mkdir $search_folder
+    set code [dict get [trim_search::run $root $search_folder] drawn code]
+    set trim_runs [model_trim::start $root $directory $code]
+} message]} {
+    set trim_error $message
 }
 
 # MODEL RUNS
@@ -128,7 +151,7 @@ if {[catch {
     fail $message
 }
 
-# FIGURES
+# FIGURES AT THE DESIGN CODE
 puts [format "sndr_peak_db = %.2f" $peak_sndr]
 puts [format "peak_dbfs = %.1f" $peak_dbfs]
 puts [format "sndr_jitter_db = %.2f" $peak(jitter)]
@@ -161,3 +184,47 @@ puts [format "dac1_zero_v = %.4f" [dict get $parameters DAC1_ZERO]]
 puts [format "dac2_one_v = %.4f" [dict get $parameters DAC2_ONE]]
 puts [format "dac2_zero_v = %.4f" [dict get $parameters DAC2_ZERO]]
 puts [format "comparator_offset_mv = %.3f" [expr {1e3 * [dict get $parameters OFFSET]}]]
+lassign [model_trim::coefficients $parameters] g1 g2
+puts [format "g1 = %.4f" $g1]
+puts [format "g2 = %.4f" $g2]
+lassign [model_trim::lowest $points -6 -1] lowest_dbfs lowest_sndr
+puts [format "sndr_lowest_db = %.2f" $lowest_sndr]
+puts [format "lowest_dbfs = %.1f" $lowest_dbfs]
+flush stdout
+
+# TRIMMED
+if {$trim_error ne ""} {
+    fail "trim: $trim_error"
+}
+if {[catch {
+    set trimmed [model_trim::finish $trim_runs]
+    unset trim_runs
+    dict set trimmed SEED $seed
+    dict for {name value} $trimmed {
+        puts stderr [format "trimmed %-13s %.6g" $name $value]
+    }
+    set binaries(trim) [model_run::build [file join $directory model_trim] $trimmed]
+
+    set trim_points {}
+    foreach dbfs $trim_dbfs {
+        set sndr [dict get [sndr_at $binaries(trim) [file join $directory bits_trim.txt] $dbfs] sndr_db]
+        lappend trim_points [list $dbfs $sndr]
+        puts stderr [format "trimmed %5.1f dBFS %6.2f dB" $dbfs $sndr]
+    }
+    model_trim::write_sweep [file join $directory sweep_trim.txt] $code $trim_points
+    lassign [spectrum::peak $trim_points] trim_peak_dbfs trim_peak_sndr
+    lassign [model_trim::lowest $trim_points -6 -1] trim_lowest_dbfs trim_lowest_sndr
+} message]} {
+    fail "trim: $message"
+}
+lassign [model_trim::coefficients $trimmed] g1_trim g2_trim
+
+puts [format "trim_code = %d" $code]
+puts [format "g1_trim = %.4f" $g1_trim]
+puts [format "g2_trim = %.4f" $g2_trim]
+puts [format "sndr_trim_peak_db = %.2f" $trim_peak_sndr]
+puts [format "trim_peak_dbfs = %.1f" $trim_peak_dbfs]
+puts [format "sndr_trim_lowest_db = %.2f" $trim_lowest_sndr]
+puts [format "trim_lowest_dbfs = %.1f" $trim_lowest_dbfs]
+puts [format "bandwidth1_trim_mhz = %.3f" [expr {1e-6 * [dict get $trimmed BANDWIDTH1]}]]
+puts [format "bandwidth2_trim_mhz = %.3f" [expr {1e-6 * [dict get $trimmed BANDWIDTH2]}]]

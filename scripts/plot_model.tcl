@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 # Plots the model bench's records: SNDR against input amplitude at each
-# corner (doc/model_sndr.png) and the spectrum at the peak amplitude of the
-# worst corner (doc/model_spectrum.png). Runs the model bench at the three
-# corners first unless -analyse-only is given.
+# corner at the design code and trimmed (doc/model_sndr.png), and the
+# spectrum at the peak amplitude of the worst corner at the design code
+# (doc/model_spectrum.png). Runs the model bench at the three corners first
+# unless -analyse-only is given.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $here model_trim.tcl]
 set corners {tt ss_cold ff_hot}
 set runs [file join $root build signoff doorza.sim.model spec model]
 
@@ -16,8 +18,14 @@ proc fail {message} {
 
 if {[lindex $argv 0] ne "-analyse-only"} {
     cd $root
-    if {[catch {exec signoff sim signoff/doorza.toml model --corner [join $corners ,] >@stdout 2>@stderr} message]} {
-        fail "the model bench failed: $message"
+    # signoff sim also exits non-zero when a row is missed, so the run counts
+    # as done when every corner printed its figures.
+    catch {exec signoff sim signoff/doorza.toml model --corner [join $corners ,] 2>@stderr} output
+    puts $output
+    foreach corner $corners {
+        if {![regexp -line "^model $corner: sndr_peak_db=" $output]} {
+            fail "the model bench printed no figures at $corner"
+        }
     }
 }
 
@@ -54,6 +62,14 @@ foreach corner $corners {
     if {$worst eq "" || $best < $peak($worst)} {
         set worst $corner
     }
+    if {[catch {model_trim::read_sweep [file join $runs $corner sweep_trim.txt]} trimmed]} {
+        fail $trimmed
+    }
+    lassign $trimmed code($corner) points
+    set trim_peak($corner) -1e9
+    foreach point $points {
+        set trim_peak($corner) [expr {max($trim_peak($corner), [lindex $point 1])}]
+    }
 }
 read_rows [file join $runs $worst spectrum.txt]
 
@@ -62,20 +78,25 @@ set folder [file join $root build plot]
 file mkdir $folder
 set script [file join $folder model.gp]
 set lines {}
+set color 1
 foreach corner $corners {
-    lappend lines "\"[file join $runs $corner sweep.txt]\" using 1:2 with linespoints lw 1.5 title \"$corner, peak [format %.1f $peak($corner)] dB\""
+    lappend lines "\"[file join $runs $corner sweep.txt]\" using 1:2 with linespoints lw 1.5 pt 7 ps 0.6 lc $color title \"$corner, code 8, peak [format %.1f $peak($corner)]\""
+    lappend lines "\"[file join $runs $corner sweep_trim.txt]\" using 1:2 with linespoints lw 1.5 dt 2 pt 6 ps 0.8 lc $color title \"$corner, code $code($corner), peak [format %.1f $trim_peak($corner)]\""
+    incr color
 }
 set channel [open $script w]
 puts $channel [string map [list @SWEEP@ [join $lines ", "] @SPECTRUM@ [file join $runs $worst spectrum.txt] \
     @WORST@ $worst @SNDR@ [file join $root doc model_sndr.png] @PNG@ [file join $root doc model_spectrum.png]] {
-set terminal pngcairo size 640,400 font ",10" noenhanced
+set terminal pngcairo size 640,500 font ",10" noenhanced
 set output "@SNDR@"
-set title "Model SNDR in the 16 kHz band, 968.75 Hz tone, 2^16 periods"
+set title "Model SNDR in the 16 kHz band, 968.75 Hz tone, 2^16 periods\nsolid at the design code 8, dashed at the trimmed code"
 set xlabel "input amplitude (dBFS)"
 set ylabel "SNDR (dB)"
+set xrange [-12.5:-0.5]
 set grid
-set key bottom right
-plot @SWEEP@, 66 with lines dt 2 lc rgb "black" title "specification, 66 dB"
+set key outside below center horizontal maxcols 2 samplen 2 font ",9"
+set bmargin 8
+plot @SWEEP@, 66 with lines dt 3 lc rgb "black" title "specification, 66", 70 with lines dt 4 lc rgb "gray40" title "trimmed peak row, 70"
 
 set output "@PNG@"
 set title "Model spectrum at the peak amplitude, @WORST@, Blackman-Harris window"

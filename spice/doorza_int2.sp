@@ -2,7 +2,8 @@
 
 * OPEN CORE
 .subckt doorza_int2_core vinp vinn outp outn sump sumn gatep gaten cms cmg
-+ vrefp vrefn up upb dn dnb join joinb rst vcm ibias vdd vss
++ vrefp vrefn up upb dn dnb join joinb rst trim0 trim1 trim2 trim3 vcm ibias
++ vdd vss
 
 * input resistors, 3 x 78.125 kOhm units a side
 xr2p1 vinp r2p_a vss sky130_fd_pr__res_high_po w=1 l=239.34
@@ -23,19 +24,95 @@ xrd2n2 rdn_a rdn_b vss sky130_fd_pr__res_high_po w=1 l=239.34
 xrd2n3 rdn_b rdn_c vss sky130_fd_pr__res_high_po w=1 l=239.34
 xrd2n4 rdn_c sumn vss sky130_fd_pr__res_high_po w=1 l=239.34
 
-* integrating capacitors, 4 x 1.5625 pF units a side
-xc2p1 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
-xc2p2 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
-xc2p3 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
-xc2p4 outp sump sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
-xc2n1 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
-xc2n2 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
-xc2n3 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
-xc2n4 outn sumn sky130_fd_pr__cap_mim_m3_1 w=27.80 l=27.80 mf=1
+* C2 is 30 units of 0.2083 pF a side at code 8, the design value of 6.250 pF.
+* The fixed 22 units are 4 caps of 1.146 pF, top plate on the summing node as
+* in the first integrator.
+xc2p1 sump outp sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+xc2p2 sump outp sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+xc2p3 sump outp sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+xc2p4 sump outp sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+xc2n1 sumn outn sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+xc2n2 sumn outn sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+xc2n3 sumn outn sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+xc2n4 sumn outn sky130_fd_pr__cap_mim_m3_1 w=23.79 l=23.79 mf=1
+
+* trim units, bit k has 2^k of them, their top plates joined on one node a bit
+xcu2p0_0 ap0 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p1_0 ap1 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p1_1 ap1 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p2_0 ap2 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p2_1 ap2 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p2_2 ap2 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p2_3 ap2 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_0 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_1 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_2 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_3 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_4 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_5 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_6 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2p3_7 ap3 outp sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n0_0 an0 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n1_0 an1 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n1_1 an1 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n2_0 an2 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n2_1 an2 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n2_2 an2 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n2_3 an2 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_0 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_1 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_2 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_3 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_4 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_5 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_6 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
+xcu2n3_7 an3 outn sky130_fd_pr__cap_mim_m3_1 w=10.06 l=10.06 mf=1
 
 xota gatep gaten outp outn vcm cms cmg ibias vdd vss doorza_ota
 xdac headp headn vrefp vrefn up upb dn dnb join joinb vss doorza_dac
 xreset sump outp sumn outn rst vss doorza_reset
+
+* TRIM SWITCHES
+* A selected unit joins the summing node; a deselected one has both plates on
+* the output.
+xtrim trim0 trim1 trim2 trim3 t0 t1 t2 t3 tb0 tb1 tb2 tb3 vdd vss
++ doorza_trim_driver
+* Each bit's switches are one instance of the unit switch of
+* doorza_trim_switch with m = 2^k (lvt 40/0.15 um in 4 fingers to the summing
+* node, 3.5 kOhm at ss cold a unit; 0.42/0.5 um to park the plates), so the
+* schematic loads the nodes as the units do and simulates faster.
+xmsp0 sump t0 ap0 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=1
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpp0 outp tb0 ap0 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xmsp1 sump t1 ap1 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=2
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpp1 outp tb1 ap1 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xmsp2 sump t2 ap2 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpp2 outp tb2 ap2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=4
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xmsp3 sump t3 ap3 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=8
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpp3 outp tb3 ap3 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xmsn0 sumn t0 an0 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=1
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpn0 outn tb0 an0 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xmsn1 sumn t1 an1 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=2
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpn1 outn tb1 an1 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xmsn2 sumn t2 an2 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpn2 outn tb2 an2 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=4
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+xmsn3 sumn t3 an3 vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=40 nf=4 m=8
++ ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725
+xmpn3 outn tb3 an3 vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 nf=1 m=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 
 * HOLD WITH VDD OFF
 * With vdd down the head switches of this DAC leak from vrefp through Rd2 and
@@ -61,7 +138,7 @@ cw_headn headn vss 20f
 
 * CLOSED INTEGRATOR
 .subckt doorza_int2 vinp vinn outp outn vrefp vrefn up upb dn dnb join joinb
-+ rst vcm ibias vdd vss
++ rst trim0 trim1 trim2 trim3 vcm ibias vdd vss
 xcore vinp vinn outp outn sump sumn sumn sump cms cms vrefp vrefn up upb dn dnb
-+ join joinb rst vcm ibias vdd vss doorza_int2_core
++ join joinb rst trim0 trim1 trim2 trim3 vcm ibias vdd vss doorza_int2_core
 .ends doorza_int2

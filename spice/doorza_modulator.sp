@@ -1,10 +1,11 @@
 * Doorza second-order continuous-time modulator
-.subckt doorza_modulator vinp vinn clk en vrefp vrefn dout vdd vss
+.subckt doorza_modulator vinp vinn clk en trim0 trim1 trim2 trim3 vrefp vrefn
++ dout vdd vss
 
 xint1 vinp vinn x1p x1n sum1p sum1n vrefp vrefn up upb dn dnb join joinb rst
-+ vcm ibias1 vdd vss doorza_int1
-xint2 x1p x1n x2p x2n vrefp vrefn up upb dn dnb join joinb rst vcm ibias2 vdd
-+ vss doorza_int2
++ trim0 trim1 trim2 trim3 vcm ibias1 vdd vss doorza_int1
+xint2 x1p x1n x2p x2n vrefp vrefn up upb dn dnb join joinb rst trim0 trim1
++ trim2 trim3 vcm ibias2 vdd vss doorza_int2
 xcmp x2p x2n ck q qb vdd vss doorza_comparator
 xlogic clk en q qb ck up upb dn dnb join joinb rst rstb dout vrefp vdd vss
 + doorza_rz_logic

@@ -1,0 +1,7 @@
+* Capacitor trim pins, static at the code trim_code; 8 is the design value.
+
+.param trim_code=8
+vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3 trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
