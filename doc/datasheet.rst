@@ -61,6 +61,11 @@ Pins
      - doorza_modulator
      - in
      - 1 converts, 0 powers the macro down; static, 0 to vdd
+   * - trim[3:0]
+     - doorza_modulator
+     - in
+     - capacitor trim code, static, 0 to vdd; C1 and C2 are
+       (22 + code) / 30 of their design value, code 8 the design value
    * - dout
      - doorza_modulator
      - out
@@ -183,37 +188,37 @@ from runs outside CI name their make target.
      - Source
      - Run
    * - peak SNDR in the 16 kHz band, 968.75 Hz tone, 2^16 periods (dB)
-     - 68.75
-     - 70.96
-     - 72.70
+     - 69.11
+     - 70.69
+     - 71.94
      - 66 min
      - model
      - CI, ``model``
    * - input amplitude at that peak (dBFS)
      - -7
-     - -2
-     - -2
+     - -1.5
+     - -1.5
      -
      - model
      - CI, ``model``
    * - SNDR loss with 100 ps rms on each window edge (dB)
-     - 1.06
-     - 1.29
-     - 1.35
-     - 1 max, stretch, unmet
+     - 0.20
+     - 0.64
+     - 0.64
+     - 1 max, stretch
      - model
      - CI, ``model``
    * - SNDR loss with the DAC's edge asymmetry doubled (dB)
-     - -0.71
-     - 0.00
-     - 0.56
+     - -0.68
+     - -0.49
+     - 0.10
      - 1 max, stretch
      - model
      - CI, ``model``
    * - model against transistors, corrected density at +-0.4 V (% FS)
-     - 0.020
-     - 0.020
-     - 0.117
+     - 0.033
+     - 0.033
+     - 0.082
      - 1 max
      - model and extracted
      - CI, ``agree``
@@ -253,9 +258,9 @@ from runs outside CI name their make target.
      - extracted
      - ``make dc-transfer``
    * - DC gain error, same inputs and fit (%)
-     - +0.398
-     - +0.703
-     - +0.703
+     - +0.313
+     - +0.598
+     - +0.598
      -
      - model
      - CI, ``model``
@@ -269,29 +274,29 @@ from runs outside CI name their make target.
      - ``make overload``
    * - excess loop delay, clock edge to DAC current, worst cycle (ns)
      - 5.58
-     - 7.29
-     - 11.48
+     - 7.31
+     - 11.12
      - 24 max
      - extracted
      - CI, ``loop``
    * - supply current, the DAC's reference current excluded (uA)
-     - 63.3
-     - 89.5
-     - 124.8
+     - 61.8
+     - 87.9
+     - 123.0
      - 160 max at tt
      - extracted
      - CI, ``loop``
    * - reference current into vrefp, mean at +-0.4 V (uA)
-     - 4.18
-     - 4.66
-     - 5.09
+     - 2.68
+     - 3.02
+     - 3.22
      -
      - extracted
      - CI, ``loop`` records
    * - of which the common-mode divider, DAC idle (uA)
-     - 1.82
-     - 2.00
-     - 2.24
+     - 0.306
+     - 0.335
+     - 0.376
      -
      - extracted
      - CI, ``loop``
@@ -303,31 +308,31 @@ from runs outside CI name their make target.
      - schematic
      - CI, ``model``
    * - input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms)
-     - 25.7
-     - 25.7
-     - 29.7
+     - 25.4
+     - 25.4
+     - 27.3
      - 60 max
      - schematic
      - CI, ``noise``
    * - input offset, mean +- 3 sigma, 30 mismatch samples, larger side (mV),
        tt only in CI
      -
-     - 5.30
+     - 6.74
      -
      - 12 max
      - schematic
      - CI, ``offset``
    * - first integrator loop unity-gain frequency (MHz)
-     - 5.37
-     - 6.58
-     - 8.20
+     - 4.92
+     - 5.93
+     - 7.33
      - 4 min
      - schematic
      - CI, ``ota1``
    * - first integrator phase margin (deg)
-     - 86.8
-     - 90.1
-     - 93.7
+     - 71.3
+     - 75.9
+     - 81.9
      - 55 min
      - schematic
      - CI, ``ota1``
@@ -339,9 +344,9 @@ from runs outside CI name their make target.
      - schematic
      - CI, ``ota1``
    * - second integrator loop unity-gain frequency (MHz)
-     - 5.65
-     - 6.93
-     - 8.62
+     - 5.14
+     - 6.19
+     - 7.62
      - 4 min
      - schematic
      - CI, ``ota2``
@@ -390,11 +395,13 @@ from runs outside CI name their make target.
 
 Notes on the table:
 
-- The peak SNDR is the largest SNDR of a sweep from -12 to -1 dBFS. At
-  ff_hot, where the loop's integrator gain is 1.28 times the typical one, the
-  SNDR falls to 65 to 66 dB above -3 dBFS, so inputs there should stay below
-  about -4 dBFS for 66 dB. The jitter row is unmet, as expected for a
-  return-to-zero pulse, whose two edges both jitter. An asymmetry loss below
+- The peak SNDR is the largest SNDR of a sweep from -12 to -1 dBFS, at
+  trim code 8. At ff_hot at code 8, where the model bench fits g1 and g2 at
+  1.16 and 1.23, the lowest SNDR from -6 to -1 dBFS is 63.80 dB, so inputs
+  there should stay at or below -3 dBFS for 66 dB, or the trim should be
+  set (69.26 dB at code 15, Capacitor trim). The jitter row is met at every
+  corner since the trim circuit went in (1.06 to 1.35 dB before it); the
+  cause of the change was not separated. An asymmetry loss below
   zero means no loss that the SNDR's spread of about a decibel from one
   amplitude to the next can show.
 - At +-0.4 V the loop settles into a periodic pattern and the DC row reads
@@ -413,8 +420,8 @@ Notes on the table:
   22 cycles. Both integrators go from rail to rail during the overload. The
   record is ``doc/overload.rst``.
 - The reference current into vrefp is the mean of the pin current over the
-  200 counted cycles of both loop copies, read from the loop bench's records
-  of the CI run. The pins feed only the DAC heads and the common-mode
+  200 counted cycles of both loop copies, a trapezoid mean over the loop
+  bench's records of the CI run on commit 5b22b43. The pins feed only the DAC heads and the common-mode
   divider, both of which return their current into vrefn, so the same
   current leaves by vrefn. While a window is open the first DAC draws about
   3.2 uA and the second 1.3 uA.
@@ -422,7 +429,9 @@ Notes on the table:
   integrator's open core. R1 moves with the kit's resistor corner.
 - The offset's mismatch samples run at tt in CI. A separate
   ``signoff sim signoff/doorza.toml offset --corner ss_cold,ff_hot --samples 30``
-  run gave 6.52 mV at ss_cold and 5.94 mV at ff_hot.
+  run, made before the capacitor trim and the common-mode divider of higher
+  resistance and not repeated since, gave 6.52 mV at ss_cold and 5.94 mV at
+  ff_hot.
 - The decimator's slow Liberty is ss_n40C_1v60 and its fast Liberty
   ff_n40C_1v95, with maximum and minimum RC. It is clocked at 2.048 MHz, so
   its setup slack is nearly the whole period.
@@ -555,6 +564,123 @@ Notes on power-down:
   current enters at vrefp and leaves at vrefn and would cancel in a signed
   sum. Each reference is read on the source side of its 100 Ohm.
 
+Capacitor trim
+--------------
+
+R and C of the kit move together over its corners, so the loop
+coefficient g = 1/(R C) over its design value ranges from about 0.78 at
+ss_cold to 1.24 at ff_hot at the design capacitance. trim[3:0] sets both
+integrating capacitors together to (22 + code) / 30 of their design value,
+from 0.733 to 1.233 in steps of 1/30, with code 8 the design value. Each
+side of each integrator has 22 fixed units and 15 switched units (1, 2, 4
+and 8 of C/30) in a common-centroid array. A deselected unit has both
+plates on the integrator's output and its switch (an lvt nfet of 3.5 kOhm
+at ss_cold) on the summing side, so it loads the output and not the
+summing node. The pins are static, and the trim draws only leakage.
+
+The code is found at production test and held by the host, which writes
+it to trim[3:0] before en rises. The rule is the trim bench's: 1/(R C) of
+each integrator is measured at each code (the bench takes it from an AC
+point at 100 kHz), and the code is chosen that makes the larger of
+|g1 - 1| and |g2 - 1| least. Any measure of R C of the same poly resistor
+and MIM capacitor on the die, mapped through the same rule, serves.
+
+The trim figures of the CI run on a clean clone of commit 5b22b43 (the
+``trim`` and ``model`` benches; the first integrator extracted unless the
+source says schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 10 13
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - code chosen
+     - 6
+     - 1
+     - 15
+     -
+     - extracted
+   * - residual, larger of abs(g1 - 1) and abs(g2 - 1) (%)
+     - 4.90
+     - 4.33
+     - 4.29
+     - 4 max, unmet
+     - extracted
+   * - the same, first integrator from its schematic (%)
+     - 1.36
+     - 2.71
+     - 1.91
+     - 4 max
+     - schematic
+   * - first / second integrator loop bandwidth at that code (MHz)
+     - 5.97 / 6.23
+     - 5.02 / 5.26
+     - 7.16 / 7.42
+     - 4 min
+     - schematic
+   * - g1 / g2 fitted by the model bench at code 8
+     - 0.917 / 0.957
+     - 0.744 / 0.773
+     - 1.160 / 1.227
+     -
+     - model
+   * - g1 / g2 fitted by the model bench at its chosen code
+     - 0.978 / 1.027
+     - 0.953 / 1.005
+     - 0.954 / 1.005
+     -
+     - model
+   * - trimmed peak SNDR (dB)
+     - 69.64
+     - 69.82
+     - 70.52
+     - 70 min, unmet
+     - model
+   * - trimmed lowest SNDR, -6 to -1 dBFS (dB)
+     - 67.56
+     - 67.41
+     - 69.26
+     - 66 min
+     - model
+   * - lowest SNDR, -6 to -1 dBFS, code 8 (dB)
+     - 69.16
+     - 69.84
+     - 63.80
+     -
+     - model
+   * - first / second OTA common-mode loop phase margin, code 0 (deg)
+     - 65.8 / 65.6
+     - 70.0 / 70.0
+     - 61.8 / 61.3
+     - 55 min
+     - schematic
+   * - the same, code 15 (deg)
+     - 65.6 / 65.3
+     - 69.9 / 69.8
+     - 61.7 / 60.9
+     - 55 min
+     - schematic
+
+The residual with the first integrator extracted misses 4 % because the
+extraction counts metal4 over metal3 through each MIM unit's top plate
+(about 4.1 % of C1, design review M2), a term absent on silicon that the
+second integrator, still a schematic, does not carry. The schematic column
+is the one for the circuit as it will be built, and its row stands in for
+the extracted one, which stays on the pending list, as does the trimmed peak SNDR (the best g of this loop is near
+0.85, not 1). The common-mode phase margins at ff_hot are under the design goal of
+66 degrees, which is not a limit.
+
+The trimmed model's SNDR is given in the electrical table and drawn dashed
+in the model curve below. For this loop the best g is near 0.85, so the
+trim to g = 1 lowers the peak at tt and ss_cold by about 1 dB. It raises
+the lowest SNDR from -6 to -1 dBFS at ff_hot from under 64 dB to over
+69 dB, which is what the trim is for.
+
 Decimator
 ---------
 
@@ -584,11 +710,12 @@ gave the same figures as CI.
 
 .. image:: model_spectrum.png
 
-The first integrator's loop gain at tt (``make plot-loop-gain``, the ota1
-bench's circuit on the schematic). The loop crosses 0 dB at 6.58 MHz with a
-phase margin of 90.2 deg. Above 30 MHz the measured gain rises again to about
-+10 dB through the capacitive path past the opened gate, with its phase
-between +70 and 0 deg, far from -180 deg.
+The first integrator's loop gain at tt at trim code 8 (``make plot-loop-gain``,
+the ota1 bench's circuit on the schematic). The loop crosses 0 dB at 5.93 MHz
+with a phase margin of 75.9 deg. Near 14 MHz the gain has a notch, where the
+capacitive path past the opened gate cancels the OTA's, and above it the
+measured gain stays near -3 dB with its phase between +40 and 0 deg, far from
+-180 deg.
 
 .. image:: ota1_loop_gain.png
 
@@ -598,6 +725,6 @@ run at tt with the first integrator extracted (``make tone`` and
 
 .. image:: dac_current.png
 
-The drawn first integrator, 292 x 171 um (``make layout-plot``).
+The drawn first integrator, 392 x 182 um (``make layout-plot``).
 
 .. image:: doorza_int1_layout.png

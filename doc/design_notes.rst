@@ -167,6 +167,59 @@ Drawn first integrator
   side give 0.28 pF. C1 and C2 are drawn at their design value and never
   reduced by this term, because a C1 made smaller by it would be about 6 %
   small on silicon while a drawn C2 would carry the same term.
+- The capacitor trim made C1 an 8 x 8 grid with a column of trim switches
+  on each side, and the cell grew from 292 x 171 um (49,903 um2) to
+  392 x 182 um (71,299 um2, ``signoff run signoff/doorza_int1.toml``). A
+  single unit has its centroid where it stands, so the bit-0 units of C1p
+  and C1n take the two cells nearest the array's centre, one the other's
+  image under a turn of 180 degrees about it, 2.5 columns and half a row
+  off. Every other bit of each side has its centroid at the centre.
+- The bottom-plate vias first failed via2.4a in Magic (metal2 overlap of
+  via2 in one direction), because the metal2 stub to the column line ended
+  flush with the via's pad. The stub now runs 0.3 um past the via's centre
+  (Magic's DRC of the capacitor cell alone, in a scratch session).
+- The switch cells' links first failed met2.2, met3.2 and met3.6 in Magic and
+  KLayout (``signoff run signoff/doorza_int1.toml --only drc``). The first
+  spines ended under the far cells' links, and the output link of the near
+  cells sat 0.6 um from the output line's own via on the same spine, which
+  left a 0.12 um notch in the spine. The spines now reach 11.2 um, and every
+  link lands at least 0.78 um from the via of its own line and 0.53 um from
+  any line that crosses its spine.
+- The trim driver first failed nwell.2a, because each pfet kept its own
+  well 1.1 um from the next, and LVS found its nfets' sources tied to vss
+  only through the substrate, because the left column's vss line stopped
+  8 um short of the driver's rail (same run). One n-well now covers the
+  pfet row and the vss line reaches the rail.
+- On the first cut, the line bundle of each switch column read sump, sumn,
+  outp, outn, so sumn lay beside outp in both columns, and the extracted
+  coupling from outp to sumn was 20.9 fF against 4.4 fF from outn to sump
+  (``signoff extract signoff/doorza_int1.toml doorza_int1``, capacitances
+  summed by pair of nets). The bundle now reads outp, sump, sumn, outn, so
+  each summing line lies beside its own output, and the two read 4.8 and
+  4.1 fF.
+- Extracted at tt, C1 reads 6.910 pF at code 8 against 6.522 pF on the
+  schematic, and 6.808 pF for the cell before the trim (AC at 1 MHz with
+  1 V on the output and the summing node held at 0.9 V, a scratch deck on
+  the extracted netlist). The metal4-over-metal3 term accounts for 269 fF of
+  the difference: 198 fF on the four fixed units and 8.9 fF on each of the
+  eight selected trim units. The rest is 53 fF of wiring between the summing
+  node and the output, 45 fF from the seven deselected units, whose nodes sit
+  on the output and couple 6.4 fF each to the summing node, mostly through
+  MS's interleaved stripes, and 18 fF from the selected units' nodes to the
+  output. Codes 0 and 15 read 5.129 and 8.463 pF (4.781 and 8.046 pF on the
+  schematic), 0.742 and 1.225 of code 8 against 0.733 and 1.233 by design. The
+  119 fF beyond the overlap term are on silicon too, 1.8 % of C1, so a drawn
+  second integrator needs the same switch columns for C1 and C2 to track.
+- With this cell extracted and the second integrator still a schematic, the
+  trim bench's residual reads 4.90, 4.33 and 4.29 % at tt, ss_cold and
+  ff_hot (codes 6, 1 and 15), against 1.36, 2.71 and 1.91 % from the
+  schematic of the first integrator (``signoff sim signoff/doorza.toml trim
+  --corner tt`` and the other two corners).
+- The loop bench at tt with the redrawn cell extracted reads 0 % FS,
+  7.292 ns and 89.51 uA, against 0 % FS, 7.29 ns and 89.49 uA before the
+  trim (``signoff sim signoff/doorza.toml loop --corner tt``). It took
+  12.6 minutes of wall time on a machine shared with four other
+  simulations, against the bench's limit of 20.
 
 Model
 -----
@@ -249,6 +302,26 @@ Datasheet runs and CI
   55 seconds (rows 914 s, faults 268 s, unit tests 115 s). The rows are
   bound by the whole-loop benches: loop, loop_duty and powerdown took about
   6 minutes a corner each, and agree runs the same loop before its model.
+
+- The CI run on commit 5b22b43 took 83 minutes against the plan's 30.
+  With the trim switches in both integrators the whole-loop benches take 13
+  to 20 minutes a corner instead of about 6, and the faults stage runs the
+  rows once more on a clean copy before planting its faults (rows 2,178 s,
+  faults 2,672 s). Not yet mended; it stands on the pending list.
+- The same run ended in SIGNOFF FAIL on the trim fault: it was judged on
+  the extracted residual row, which fails without the fault too (the
+  extraction's MIM top-plate term, design review M2), so sign-off could not
+  count it as caught. The fault is now judged on the search with the first
+  integrator from its schematic, a row that passes clean (1.36, 2.71 and
+  1.91 %) and read 13.29, 20.55 and 28.08 % with the fault in that run.
+
+- The transistor tone at reltol 1e-3 (``make accuracy``, tt, code 8,
+  commit 5b22b43) read 65.47 dB SNDR and -75.6 dBc H2, 5.5 dB under the
+  model without noise at the same point (70.93 dB, -98.6 dBc;
+  doc/accuracy.rst). The run at 1e-4 that would separate the simulator's
+  step from the circuit was stopped before it ended, so the cause is still
+  open (pending list). The DC window moved by 0.15 % FS between 1e-3 and
+  1e-4, inside every DC row's margin, and the loop benches keep 1e-3.
 
 Power-down
 ----------
@@ -420,3 +493,81 @@ Power-down
 
 (The figures in the notes above on the logic are from block benches and
 scratch decks of the logic at the corners named, on the schematic.)
+
+- The supply current at tt rose to 89.49 uA with the 64/0.75 um head
+  switches, against the 88.1 uA of the loop before the power modes. Three
+  attempts were made to bring it back, each with the loop bench at tt on the
+  schematic (``signoff sim signoff/doorza.toml loop --corner tt
+  --schematic``), where the same circuit reads 90.65 uA.
+- Heads of 16/0.75 um with the upb and dnb drivers halved saved 1.17 uA, but
+  the noise row at ss_cold rose from 29.7 to 90.6 uVrms against 60
+  (``noise`` at ss_cold on the schematic). A head switch carries the DAC's
+  DC current while the window is open, so its flicker noise appears across
+  it as a voltage that grows with its on-resistance and falls with its area.
+  At 0.8 kOhm and 12 um2 the open state read 126 uVrms. The heads stay at
+  64/0.75 um.
+- The common-mode divider carried 2 uA from vrefp into vrefn. Its eight
+  units are now 300 kOhm each (0.33 uA), which saved 1.65 uA on the
+  schematic (89.00 uA) with the loop delay, DC error and wake-up unchanged at
+  every corner and the noise row lower (25.4, 26.1 and 26.7 uVrms at tt,
+  ss_cold and ff_hot; ``signoff sim ... loop noise powerdown --corner
+  tt,ss_cold,ff_hot --schematic``). vcm reaches only the CMFB gates, and its
+  filter (1.5 pF) now settles with a 0.9 us time constant, well inside the
+  wake-up's first cycle.
+- With 0.33 uA in the divider, the old planted fault (its cut nfet tied on
+  while asleep) reads 0.34 uA against the 1 uA off-current row and is no
+  longer caught. The fault of the enable path is now the first OTA's bias
+  clamp MNC3 on en instead of enb, which holds ibias1 at vss while the macro
+  converts; the wake-up reads 201 cycles against 200 at tt (``powerdown`` on
+  the schematic with the patch applied to a copy).
+- The size note of the reset switches claimed a few kOhm at ss_cold. A
+  device run of the lvt 2/0.15 um nfet on the 0.9 V common mode reads
+  1.8 kOhm at tt, 0.83 kOhm at ff_hot and 190 kOhm at ss_cold, where body
+  effect leaves about 0.2 V of drive, so at ss_cold the short empties C1 only
+  in part before the first falling edge. The wake-up reads 0 cycles at every
+  corner all the same, and the note now gives the measured values.
+
+Capacitor trim
+--------------
+
+- A summing-side switch of the reset switch's size (lvt 2/0.15 um) reads
+  173 kOhm at ss_cold on a 0.9 V summing node. The unit switch is lvt
+  40/0.15 um in four fingers, 3.49 kOhm at ss_cold against the 4 kOhm limit
+  (device runs at ss_cold).
+- A native nfet (nfet_03v3_nvt) reaches 2.5 kOhm at W = 1 um but leaks 82 nA
+  a device at ff_hot with -0.4 V on its gate, and an lvt pfet of 8/0.35 um
+  reaches 3.1 kOhm but puts a diffusion on the summing node that would
+  forward-bias into its well with vdd off and the input up. Both were
+  rejected (device runs at ff_hot and ss_cold).
+- The selected units load the summing nodes, so the first integrator's loop
+  at tt fell from 6.58 to 5.93 MHz and its phase margin from 90.1 to 75.9 deg
+  at code 8, within their rows (``ota1`` at tt on the schematic).
+- With one switch cell a unit in both integrators the modulator gained 152
+  MOSFETs, and every iteration of the loop deck took 1.84 times as long
+  (7.6 against 3.9 minutes for the loop bench at tt). The drawn first
+  integrator keeps one switch beside each unit, to keep each unit node
+  short. The second integrator, a schematic, now has one instance a bit of
+  the same unit switch with m = 2^k, which loads its nodes as the units do.
+- A first cut of those lumped switches put the parking nfets into one
+  device of 2^k fingers of 0.42 um at L = 0.5 um, and ngspice stopped on a
+  BSIM4 parameter check of that bin (Pclm negative) in every deck with the
+  modulator (``tclsh tests/all.tcl``, the sleep and offset read-back tests).
+  The m = 2^k copies of the unit device simulate without it.
+- A scratch configuration that simulated the first integrator's schematic
+  as a listed cell stopped the trim bench with "redefinition of .subckt",
+  because sign-off then puts the cell's sub-cells into its netlist and the
+  search deck includes the same schematic for its second run. CI lists the
+  drawn cell, whose netlist is flat, and is not affected.
+- Tcl's ``string is double`` accepts "nan", so the trim search's parser
+  reads figures by a numeric pattern instead.
+- At ff_hot the AC fit gives g of about 1.25 at code 8, and the search lands
+  on code 15, the top of the range (schematic). The extracted C1's 0.29 pF
+  leaves g1 near 0.97 there, within the row but with little range left.
+- The CMFB margin at ff_hot is 61.65 deg (ota1) and 61.0 deg (ota2) at code
+  8, and codes 0 to 15 move it by less than 0.5 deg, against the design goal
+  of 66 deg. A 1 MOhm resistor from cms to vcm at the integrator level gave
+  67.2 to 67.3 deg at ff_hot in scratch copies of the benches, with the
+  differential figures within 0.04 dB and 0.2 deg, at the cost of a slower
+  CMFB loop (its crossing fell from 0.69 to 0.49 MHz). It is not built: it
+  adds a 1 MOhm resistor to the drawn first integrator and needs the
+  wake-up and mode records run again.

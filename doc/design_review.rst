@@ -264,8 +264,8 @@ Review of the signed-off modulator
 
 The signed-off netlists, the drawn first integrator and the model's fitted
 parameters were read, and the whole design was read as a designer would.
-These findings concern the power modes; V7 and V8 (capacitor trim and the
-transistor spectra) are not built yet and stand on the pending list.
+These findings concern the power modes. V7 and V8 (capacitor trim and the
+transistor spectra) follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -465,3 +465,67 @@ not drawn yet.
      - The macro's own configuration runs a short deck with 1 nH and
        0.5 Ohm in each supply and 0.5 pF on dout. Not built yet.
      - macro configuration, when drawn
+
+Review of the capacitor trim and the transistor spectra
+-------------------------------------------------------
+
+V7 and V8 come from the same reading of the signed-off modulator; N1 and N2
+from a reading of the plan for the trim before it was built. The figures
+below name their runs; the trim bench's and the model bench's figures at
+every corner are those of the last CI run, given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 35 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V7
+     - The model's loop coefficient g was 0.93, 0.75 and 1.18 at tt,
+       ss_cold and ff_hot, so at ff_hot the SNDR from -3 to -1 dBFS fell
+       under 66 dB and the peak row passed alone. Slow transistors with R
+       and C low were never run.
+     - high
+     - A 4-bit trim of C1 and C2 together. The trimmed lowest SNDR from -6
+       to -1 dBFS is met at every corner. The trimmed peak row (70 dB) is
+       not: for this loop the best g is near 0.85, so a trim to g = 1 gives
+       away about 1.5 dB (pending list). At ss transistors with R and C
+       low g reaches 1.33, beyond the trim's range (pending list).
+     - ``trim`` bench; ``model`` bench's trimmed rows; ``make
+       model-crossings`` (doc/model_crossings.rst)
+   * - V8
+     - The SNDR came from the linear model alone, compared with transistors
+       on DC densities only, and the loop benches run at the default
+       reltol.
+     - medium
+     - Transistor spectra at reltol 1e-4 at tt and ff_hot, -6 and -1 dBFS,
+       beside the model at the same point: not yet made (about 3.4 hours
+       of CPU each; pending list). A tone and a DC window at reltol 1e-3
+       and 1e-4 (doc/accuracy.rst, runs not ended marked there).
+     - ``make spectra``, ``make accuracy`` (outside CI)
+   * - N1
+     - One 3-bit code could not bring both integrators within 4 %, because
+       the drawn C1 carries 0.29 pF that C2 lacks and the step at code 0
+       was 1/11.
+     - high
+     - A 4-bit code, C = C_design (22 + code) / 30, chosen on the larger of
+       the two errors. C1 stays at its design value (M2), so while the
+       second integrator is a schematic the extracted residual misses 4 %
+       by the extraction term (a 'tool:' row on the pending list), and the
+       schematic of the first integrator gives 1.36, 2.71 and 1.91 % at tt,
+       ss_cold and ff_hot (trim bench).
+     - ``trim`` bench, residual row
+   * - N2
+     - A deselected unit parked between the summing node and vcm would
+       lower the feedback factor to 0.56 and the loop bandwidth to about
+       3.4 MHz at ss_cold, and an edge fit at every code would take the
+       model bench past 5 minutes.
+     - high
+     - A deselected unit has both plates on the output and its switch on
+       the summing side. The search is an AC point a code, and the edge,
+       ota1 and ota2 decks run once more at the chosen code. The trim
+       bench prints each integrator's loop bandwidth at that code.
+     - ``trim`` bench, bandwidth rows

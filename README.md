@@ -50,32 +50,41 @@ simulated:
 
 | figure | bench | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| DC error at +-0.4 V, 200 cycles (% FS) | loop | extracted | 0 | 1 | 0 | 2 |
+| DC error at +-0.4 V, 200 cycles (% FS) | loop | extracted | 0 | 0 | 1 | 2 |
 | DC error at 49.5 % clock duty (% FS) | loop_duty | extracted | 1 | 1 | 1 | 2 |
-| excess loop delay, worst cycle (ns) | loop | extracted | 7.29 | 11.48 | 5.58 | 24 |
-| supply current, DAC reference current excluded (uA) | loop | extracted | 89.5 | 63.3 | 124.8 | 160 at tt |
+| excess loop delay, worst cycle (ns) | loop | extracted | 7.31 | 11.12 | 5.58 | 24 |
+| supply current, DAC reference current excluded (uA) | loop | extracted | 87.9 | 61.8 | 123.0 | 160 at tt |
 | of which vdd (uA) | loop | extracted | 87.5 | 61.5 | 122.6 | |
-| of which vrefp, DAC idle (uA) | loop | extracted | 2.00 | 1.82 | 2.24 | |
+| of which vrefp, DAC idle (uA) | loop | extracted | 0.335 | 0.306 | 0.376 | |
 | first OTA gain at 10 Hz with its load (dB) | ota1 | schematic | 72.2 | 71.4 | 70.6 | 60 |
-| first integrator loop UGB (MHz) | ota1 | schematic | 6.58 | 5.37 | 8.20 | 4 |
-| first integrator phase margin (deg) | ota1 | schematic | 90.1 | 93.7 | 86.8 | 55 |
-| first OTA CMFB phase margin (deg) | ota1 | schematic | 66.5 | 70.5 | 62.6 | 55 |
+| first integrator loop UGB (MHz) | ota1 | schematic | 5.93 | 4.92 | 7.33 | 4 |
+| first integrator phase margin (deg) | ota1 | schematic | 75.9 | 81.9 | 71.3 | 55 |
+| first OTA CMFB phase margin (deg) | ota1 | schematic | 65.8 | 70.0 | 61.8 | 55 |
 | second OTA gain at 10 Hz with its load (dB) | ota2 | schematic | 77.4 | 76.5 | 75.5 | 60 |
-| second integrator loop UGB (MHz) | ota2 | schematic | 6.93 | 5.65 | 8.62 | 4 |
-| second integrator phase margin (deg) | ota2 | schematic | 89.8 | 93.7 | 85.9 | 55 |
-| second OTA CMFB phase margin (deg) | ota2 | schematic | 66.3 | 70.5 | 62.1 | 55 |
+| second integrator loop UGB (MHz) | ota2 | schematic | 6.19 | 5.14 | 7.62 | 4 |
+| second integrator phase margin (deg) | ota2 | schematic | 73.9 | 80.5 | 68.7 | 55 |
+| second OTA CMFB phase margin (deg) | ota2 | schematic | 65.5 | 69.9 | 61.1 | 55 |
+| first / second OTA CMFB phase margin at trim code 0 (deg), project row | ota1, ota2 | schematic | 65.8 / 65.6 | 70.0 / 70.0 | 61.8 / 61.3 | 55 |
+| first / second OTA CMFB phase margin at trim code 15 (deg), project row | ota1, ota2 | schematic | 65.6 / 65.3 | 69.9 / 69.8 | 61.7 / 60.9 | 55 |
 | bias current after a supply ramp from 0 V (uA) | startup | schematic | 4.98 | 3.42 | 7.04 | 1 |
-| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.7 | 29.7 | 27.7 | 60 |
+| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.4 | 26.1 | 27.3 | 60 |
 | the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 23.5 | 27.7 | 60 |
-| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 5.30 | | | 12 |
-| area of the drawn first integrator (um2) | lvs | cell, extracted | 49,903 | | | budget 100,000 |
-| peak SNDR in the 16 kHz band (dB) | model | model | 70.96 | 72.70 | 68.75 | 66 |
-| SNDR loss with 100 ps rms jitter (dB), stretch, unmet | model | model | 1.29 | 1.35 | 1.06 | 1 |
-| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | 0.00 | 0.56 | -0.71 | 1 |
-| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.020 | 0.117 | 0.071 | 1 |
-| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.703 | 0.485 | 0.398 | |
-| off current at rest, vdd + vrefp + vrefn, en low (uA), project row | sleep | extracted | 0.0079 | 0.0026 | 0.261 | 1 |
+| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.74 | | | 12 |
+| area of the drawn first integrator (um2) | lvs | cell, extracted | 71,299 | | | budget 100,000 |
+| peak SNDR in the 16 kHz band, code 8 (dB) | model | model | 70.69 | 71.94 | 69.11 | 66 |
+| SNDR loss with 100 ps rms jitter (dB), stretch | model | model | 0.64 | 0.20 | 0.52 | 1 |
+| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | -0.49 | -0.68 | 0.10 | 1 |
+| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.033 | 0.082 | 0.078 | 1 |
+| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.598 | 0.356 | 0.313 | |
+| off current at rest, vdd + vrefp + vrefn, en low (uA), project row | sleep | extracted | 0.0079 | 0.0028 | 0.261 | 1 |
 | wake-up after en rises (cycles), project row | powerdown | extracted | 0 | 0 | 0 | 200 |
+| trim code chosen | trim | extracted | 6 | 1 | 15 | |
+| trim residual, larger of abs(g1 - 1) and abs(g2 - 1) (%), project row, unmet | trim | extracted | 4.90 | 4.33 | 4.29 | 4 |
+| the same from the schematic of the first integrator (%), project row standing in | trim | schematic | 1.36 | 2.71 | 1.91 | 4 |
+| first / second integrator loop bandwidth at that code (MHz), project row | trim | schematic | 5.97 / 6.23 | 5.02 / 5.26 | 7.16 / 7.42 | 4 |
+| trimmed peak SNDR (dB), project row, unmet | model | model | 69.64 | 69.82 | 70.52 | 70 |
+| trimmed lowest SNDR, -6 to -1 dBFS (dB), project row | model | model | 67.56 | 67.41 | 69.26 | 66 |
+| lowest SNDR, -6 to -1 dBFS, code 8 (dB) | model | model | 69.16 | 69.84 | 63.80 | |
 | decimator testbench failures | decimator | RTL | 0 | | | 0 |
 | decimator outputs unknown after reset | decimator | RTL | 0 | | | 0 |
 | decimator route violations | flow | layout | 0 | | | 0 |
@@ -85,11 +94,11 @@ simulated:
 The power-down rows are the project's own. The off current is read at
 rest by the `sleep` bench, 1 ms after a power-up from 0 V with en low, and
 the wake-up by the `powerdown` bench, which converts, sleeps for 16 periods
-and wakes. Against the run before the power modes, the supply current at tt
-rose from 88.1 to 89.5 uA, because the longer head switches that keep the
-reference from leaking into vdd with vdd off carry about four times the
-gate charge (`signoff/pending` keeps that against the 88.1 uA aimed at),
-and the loop delay at ss_cold from 11.18 to 11.48 ns. The offset at
+and wakes. The supply current at tt is 87.9 uA against the 88.1 uA of the
+loop before the power modes: the longer head switches that keep the
+reference from leaking into vdd with vdd off cost about 1.2 uA of gate
+charge, and the common-mode divider now draws 0.33 uA instead of 2 uA
+(design notes, Power-down). The offset at
 ss_cold and ff_hot is not rerun here: sign-off runs its mismatch samples
 at tt only.
 
@@ -99,16 +108,29 @@ excess loop delay at ss_cold stays under the design budget of 12 ns. The
 supply current counts the vrefp
 pin current that is not the DAC's (the common-mode divider in the bias),
 read in the operating point at the start of the loop run, where the DAC
-window is closed. Both configurations end in `SIGNOFF PASS`, with all
-four planted faults caught.
+window is closed. signoff/doorza_int1.toml ends in `SIGNOFF PASS`.
+signoff/doorza.toml met every row but two project rows of the trim, both on
+the pending list, and its verdict was `SIGNOFF FAIL` on the trim fault
+(below); with that fault now judged on the schematic row, `SIGNOFF OPEN` is
+expected, but no whole CI run has been made since. The two open rows are
+the trim residual with the first integrator extracted (the extraction's
+overlap term, design review M2) and the trimmed peak SNDR (the best g of
+this loop is near 0.85, not 1).
 
-The whole CI run on a clean clone of commit 826a7c6 took 21 minutes 55
-seconds on 8 cores: building the netlists, the GDS and the extracted
-netlist a few seconds, unit tests 115 s, `signoff/doorza_int1.toml` 16 s,
-and `signoff/doorza.toml` 1,183 s, of which its rows 914 s and its four
-faults 268 s (each stage's time as make and signoff printed it). That is
-within the shares of the plan: build and unit tests 3 minutes, rows 18,
-faults 5 and the drawn cells' configurations 4.
+The last whole CI run, on a clean clone of commit 5b22b43, took 83 minutes
+on 8 cores, against the plan's 30: building a few seconds, unit tests
+155 s, `signoff/doorza_int1.toml` 21 s and `signoff/doorza.toml` 4,851 s,
+of which its rows 2,178 s and its five faults 2,672 s (each stage's time as
+make and signoff printed it; one to three simulator-accuracy runs shared
+the machine). The whole-loop benches now take 13 to 20 minutes a corner,
+against about 6 before the capacitor trim, and the faults stage runs the
+rows again on a clean copy before its faults. That run ended in
+`SIGNOFF FAIL`: the trim fault was judged on the extracted residual row,
+which fails without the fault too. The fault is now judged on the same
+search with the first integrator from its schematic
+(`trim_residual_schematic`, 1.36, 2.71 and 1.91 % clean, 13.29, 20.55 and
+28.08 % with the fault in that run). The CI time stands on the pending
+list.
 
 The DC error reads 0 or 1 % FS (one bit in 200) because a second-order loop
 at a DC input of half full scale settles into a periodic pattern whose
@@ -120,9 +142,12 @@ leaves out the noise of the bias block and of the second integrator, which
 the schematic row carries, so the schematic row is the one for the whole
 chain.
 
-The jitter stretch row is unmet, as the plan expected for a return-to-zero
-pulse, whose two edges both jitter. It gates nothing and stands on the
-pending list (`signoff/pending`), which CI prints. An asymmetry loss below
+The jitter stretch row is met at every corner with the trim circuit (0.64,
+0.20 and 0.52 dB), against 1.29, 1.35 and 1.06 dB before it. The trim
+switches lower each integrator's loop bandwidth (ota1 at tt from 6.58 to
+5.93 MHz), and the model's fitted loop delay and edges moved with the
+redrawn cell, so the loop's sensitivity to the window's edges changed; the
+cause was not separated further. An asymmetry loss below
 zero means no loss that the SNDR's spread of about a decibel from one
 amplitude to the next can show. The datasheet (`doc/datasheet.rst`) gives
 every figure with its minimum, typical and maximum, and the DC transfer and
@@ -156,12 +181,25 @@ It then builds the model with Verilator and sweeps a 968.75 Hz tone from -12
 to -1 dBFS over 2^16 periods each, with the SNDR from tcllib's FFT and a
 Blackman-Harris window, once as it is, once with 100 ps rms on each window
 edge and once with the slower DAC edge grown by the difference of the two.
-It also runs the nine DC inputs of the DC transfer run. A corner takes about
-2 minutes. Each command deck puts the netlist first, leaves out the
-project's copy of any cell that the netlist holds, and fails on a subcircuit
-redefinition. The `agree` bench runs the loop bench's two copies at
-+-0.4 V and the model over the same 50 + 200 periods, and compares the
-densities corrected by the first integrator's change of state.
+It also runs the nine DC inputs of the DC transfer run.
+
+All of that is at the design code 8. The bench then runs the trim bench's
+AC search itself (`scripts/trim_search.tcl`), runs the `ota1`, `ota2` and
+edge decks again at the chosen code, and sweeps the trimmed model from -7 to
+-1 dBFS. It prints the chosen code, g1 and g2 at code 8 and at that code
+(each fitted 1/(R C) over its design value), the trimmed peak SNDR and the
+lowest trimmed SNDR from -6 to -1 dBFS, and writes the trimmed sweep to
+`sweep_trim.txt` beside `sweep.txt`. Clipping and noise keep their code-8
+figures, because the swing comes from a DC sweep and the in-band noise moves
+with C by far less than 0.1 dB. The edge deck at the chosen code runs in the
+background while the model runs at code 8, and a corner takes about 3.5
+minutes.
+
+Each command deck puts the netlist first, leaves out the project's copy of
+any cell that the netlist holds, and fails on a subcircuit redefinition.
+The `agree` bench runs the loop bench's two copies at +-0.4 V and the model
+over the same 50 + 200 periods, and compares the densities corrected by the
+first integrator's change of state.
 
 ![Model SNDR against amplitude](doc/model_sndr.png)
 
@@ -236,11 +274,57 @@ current after a power-up with en low (peak 3.9, 2.7 and 5.9 uA at tt,
 ss_cold and ff_hot, under 1 uA after 11.8, 10.4 and 14.8 us) and after en
 falls (peak under 1.9 uA, under 1 uA after 0.9 us).
 
+These mode and sleep records were made before the capacitor trim and the
+common-mode divider of higher resistance (0.33 uA instead of 2 uA), and
+were not run again. The wake-up and off-current rows in the results above
+are from the final circuit.
+
+## Capacitor trim
+
+trim[3:0] sets C1 and C2 together to (22 + code) / 30 of their design value
+(datasheet, Capacitor trim). Each side of each integrator has 22 fixed units
+and 15 switched ones, and a deselected unit has both plates on the output
+with its switch on the summing side. The drawn first integrator places one
+switch beside each unit. The second integrator, still a schematic, lumps
+each bit's switches into one instance of the unit switch with m = 2^k,
+because with one instance a unit in both cells the whole-loop decks ran
+1.84 times slower.
+
+The `trim` bench runs both integrators closed with the bias, steps the code
+from 0 to 15 in one ngspice run with an AC point at 100 kHz a code, and
+chooses the code that makes the larger of |g1 - 1| and |g2 - 1| least. It
+runs the same search on the schematic of the first integrator, and the
+ota1 and ota2 decks at the chosen code for each loop bandwidth. The model
+bench runs the same search itself, then its edge, ota1 and ota2 decks again
+at the chosen code, and sweeps the trimmed model from -7 to -1 dBFS.
+
+In the CI run on a clean clone of commit 5b22b43 the trim bench chose codes
+6, 1 and 15 at tt, ss_cold and ff_hot. The loop bandwidth at that code is
+5.97 / 6.23, 5.02 / 5.26 and 7.16 / 7.42 MHz (first / second integrator),
+against the row's 4 MHz. The residual, the larger of |g1 - 1| and
+|g2 - 1|, reads 4.90, 4.33 and 4.29 % with the first integrator extracted
+against the row's 4 %, and 1.36, 2.71 and 1.91 % from its schematic. Most
+of the difference is the extraction's metal4-over-metal3 term through each
+MIM unit's top plate (design review M2), which is not on silicon and which
+C2, still a schematic, does not carry; it stays on the pending list with a
+reason that starts with 'tool:'. C1 is drawn at its design value for the
+same reason, and not made smaller by the extracted 0.29 pF.
+
+The model bench runs the same search and reads a trimmed peak SNDR of
+69.64, 69.82 and 70.52 dB against the row's 70 dB (unmet at tt and
+ss_cold), and a trimmed lowest SNDR from -6 to -1 dBFS of 67.56, 67.41 and
+69.26 dB against 66 dB. This loop's best g is near 0.85, not 1, so a
+search that brings g to 1 gives away about 1.5 dB of peak (pending list).
+At code 8 the lowest SNDR from -6 to -1 dBFS at ff_hot is 63.80 dB; the
+trim brings it to 69.26 dB. The common-mode loops' phase margins at codes 0
+and 15 are in the results table; at ff_hot they stay near 61 degrees,
+under the design goal of 66 degrees (pending list).
+
 ## Drawn first integrator
 
 doorza_int1 is drawn whole by one Magic script, `layout/doorza_int1.tcl`,
-from the kit's device generators with explicit wiring: 292 x 171 um
-(49,903 um2).
+from the kit's device generators with explicit wiring: 392 x 182 um
+(71,299 um2).
 
 ![Drawn first integrator](doc/doorza_int1_layout.png)
 
@@ -254,8 +338,33 @@ from the kit's device generators with explicit wiring: 292 x 171 um
   and CMFB loads share one row reading A B B A with dummies at the ends, and
   its second stage, Miller capacitors and nulling resistors are mirrored about
   its vertical axis. The CMFB sense resistors are 16 interleaved strips.
-- C1 is two columns of four MIM units reading A B B A beside B A A B
-  (A = C1p, B = C1n), top plates on the summing nodes.
+- C1 is an 8 x 8 grid of MIM cells on a 14.01 um pitch. Its fixed part,
+  four 24.28 um units a side, fills the middle four columns as A B B A beside
+  B A A B (A = C1p, B = C1n), with the top plates on metal5 straps to the
+  summing nodes. The 15 trim units a side (10.27 um) fill the two outer
+  columns on each side. The right band is the left band turned by 180
+  degrees, so every bit of each side has its centroid at the array's centre,
+  except bit 0, whose single unit of each side takes one of the two cells
+  nearest the centre. Every bottom plate drops to a metal2 line of its
+  column, and the lines rise to the output buses above the array. Rows from
+  the top, where A and B alone are parts of a fixed unit, A3 is a trim unit
+  of C1p's bit 3 and D is a dummy with both plates on the output:
+
+      A3 B3 A  A  B  B  A3 B3
+      B2 A2 A  A  B  B  B2 A2
+      A3 B3 B  B  A  A  A3 B3
+      B1 A0 B  B  A  A  D  A1
+      A1 D  B  B  A  A  B0 B1
+      B3 A3 B  B  A  A  B3 A3
+      A2 B2 A  A  B  B  A2 B2
+      B3 A3 A  A  B  B  B3 A3
+
+- The trim switches stand in a column on each side of the array, one cell
+  a unit and two cells a row, with the bundle of gate, summing and output
+  lines between the two cells. Each unit node runs on metal4 from its plate
+  to its cell. The trim driver sits above the output buses, its gate lines
+  run across the top to both columns, and trim0 to trim3 are on the top
+  edge.
 - The DAC switches at the right are mirrored about their own axis with the
   joining gate on it. The two head wires differ in length by about 3 um.
 - Every MOS dummy has its own diffusion with all terminals on one net (vss
@@ -283,6 +392,11 @@ bench itself was mended first, because the enable flip-flop now gates the
 first clock edges (design notes, Benches). `doc/crossings.rst` holds every
 figure with the command that made it.
 
+The model bench runs at ss with R and C low and at ff with R and C high, at
+code 8 and at its own trimmed code, by `make model-crossings` on the
+schematic, and `doc/model_crossings.rst` holds its figures with the command
+that made them.
+
 ## Ports of doorza_modulator
 
 | port | direction | level |
@@ -291,13 +405,14 @@ figure with the command that made it.
 | clk | in | 2.048 MHz, duty 50 +- 0.5 %, 0 to vdd |
 | vrefp, vrefn | in | 1.3 V and 0.5 V, source impedance of 100 Ohm or less with a bypass capacitor |
 | en | in | 1 converts, 0 powers the macro down; static, 0 to vdd |
+| trim[3:0] | in | capacitor trim code, static, 0 to vdd; C1 and C2 are (22 + code) / 30 of their design value, code 8 the design value |
 | dout | out | NRZ bit, 1 for positive input, decided at a rising clock edge and changing a few ns after the window closes (about Td after the falling edge), so it is stable across the next rising edge; 0 while asleep |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 The reference limit matters because each window draws 3.2 uA through the first
 DAC and 1.3 uA through the second from vrefp and returns it into vrefn. The
-common-mode divider draws a further 1.8 to 2.2 uA from vrefp into vrefn at all
-times. The pulse width is the clock's high time, so duty error is gain error.
+common-mode divider draws a further 0.31 to 0.38 uA from vrefp into vrefn
+while the macro converts (loop bench, schematic, at ss_cold and ff_hot). The pulse width is the clock's high time, so duty error is gain error.
 
 ## Project
 
@@ -341,18 +456,51 @@ failures all stand on the pending list ends in `SIGNOFF OPEN`.
 | `make extract` | the flat extracted netlist of doorza_int1 in `build/extracted` |
 | `make test` | unit tests of the project's measurements, then the whole `signoff run` of `signoff/doorza_int1.toml` and of `signoff/doorza.toml` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` (outside CI) |
+| `make model-crossings` | the model bench on the schematic at ss with R and C low and at ff with R and C high, at code 8 and trimmed, written to `doc/model_crossings.rst` (outside CI, about 10 minutes) |
 | `make tone` | the loop at tt with the extracted first integrator and a 1 kHz tone at -6 dBFS over one tone period, filtered by sinc3 over 64 and fitted to a sine (outside CI) |
 | `make plot` | `doc/dac_current.png` from the tone run |
 | `make layout-plot` | `doc/doorza_int1_layout.png` from the GDS |
-| `make model-plot` | the model bench at the three corners, then `doc/model_sndr.png` and `doc/model_spectrum.png` |
+| `make model-plot` | the model bench at the three corners, then `doc/model_sndr.png` (at code 8 and trimmed) and `doc/model_spectrum.png` |
 | `make dc-transfer` | the DC transfer run of the extracted loop, written to `doc/dc_transfer.rst` (outside CI) |
 | `make overload` | the overload recovery run of the extracted loop, written to `doc/overload.rst` (outside CI) |
 | `make modes` | the power-mode cases of the extracted loop at three corners, written to `doc/modes.rst` (outside CI, about an hour with two cases at a time) |
 | `make sleep-settling` | the summed pin current after a power-up with en low and after en falls, at three corners, written to `doc/sleep.rst` (outside CI, about 7 minutes) |
 | `make plot-loop-gain` | `doc/ota1_loop_gain.png` from the ota1 bench's circuit at tt |
+| `make spectra` | four transistor tones at reltol 1e-4, tt and ff_hot, -6 and -1 dBFS, 64 + 8192 periods (outside CI, about 3.4 hours of CPU each, four side by side); `tclsh scripts/spectra.tcl report` writes `doc/spectra.rst` from them |
+| `make accuracy` | a tone and a DC window at tt at reltol 1e-3 and 1e-4 (outside CI; the tone at 1e-4 takes over 90 minutes of CPU); `tclsh scripts/spectra.tcl accuracy` writes `doc/accuracy.rst` from them |
 | `make pending` | prints the pending list |
 
 ## Runs outside CI
+
+`make spectra` (the loop with the first integrator extracted, reltol 1e-4,
+a tone on bin 5 at -6 and -1 dBFS, 64 + 8192 periods, at tt and ff_hot)
+has not produced a record. Each of its four runs takes about 3.4 hours of
+CPU; a run on commit c632d7d reached 2 hours 25 minutes each before the
+machine was restarted and its outputs were lost, and a second start on
+commit 5b22b43 was stopped because it could not end in the time left. The
+model's SNDR has still not been set beside a transistor spectrum of this
+length (pending list).
+
+`make accuracy` ran the loop at tt with the trim at code 8 on commit
+5b22b43: a -6 dBFS tone over 64 + 4096 periods and a DC window at +0.137 V
+over 50 + 1000 periods, each at reltol 1e-3 and 1e-4. The record,
+`doc/accuracy.rst`, is written by `tclsh scripts/spectra.tcl accuracy`
+from those runs and from the model bench's log of the CI run at tt, which
+it runs again over the same periods, tone and window. The tone at reltol 1e-4
+was stopped after 90 minutes of CPU because it could not end in the time
+left, and the first DC run at 1e-4, started beside a whole CI run, stopped
+at its 60-minute limit and was run again alone. The record marks every run
+that had not ended when it was written.
+
+At reltol 1e-3 the tone reads 65.47 dB SNDR with its second harmonic at
+-75.6 dBc, against 70.93 dB and -98.6 dBc for the model without noise over
+the same periods, tone and window (68.66 dB with the model's noise): 5.5 dB
+under the model. Whether the simulator's step accounts for that gap, as the
+design review V8 expects, needs the tone at 1e-4 or the spectra, neither of
+which ended (pending list). The DC window's corrected density reads +0.118 %
+FS off the input at 1e-3 and -0.035 % FS at 1e-4. A shift of 0.15 % FS
+leaves the DC rows (whole percent against 2 %) and the agreement row (1 %
+FS) where they are, so the loop benches keep 1e-3.
 
 `make tone` ran the whole loop at tt, with the first integrator extracted and
 the other cells as schematics, with a 1 kHz tone at -6 dBFS (0.4 V
