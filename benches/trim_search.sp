@@ -47,7 +47,7 @@ alter @vdiff[acmag]=1
 let level = @vdd[dc]
 
 * g is 1/(R C) over its design value, 614.4e3 /s for the first integrator
-* and 682.67e3 /s for the second.
+* and 512e3 /s for the second.
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit0 = $code - 2 * floor($code / 2)
   let bit1 = floor($code / 2) - 2 * floor($code / 4)
@@ -64,9 +64,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 1 100k 100k
   let input = v(vip) - v(vin)
   let g1_code$code = 2 * pi * 100e3 * mag((v(x1p) - v(x1n)) / input) / 614.4e3
-  let g2_code$code = 2 * pi * 100e3 * mag((v(x2p) - v(x2n)) / (v(x1p) - v(x1n))) / 682.67e3
+  let g2_code$code = 2 * pi * 100e3 * mag((v(x2p) - v(x2n)) / (v(x1p) - v(x1n))) / 512e3
   let g1s_code$code = 2 * pi * 100e3 * mag((v(x1p_s) - v(x1n_s)) / input) / 614.4e3
-  let g2s_code$code = 2 * pi * 100e3 * mag((v(x2p_s) - v(x2n_s)) / (v(x1p_s) - v(x1n_s))) / 682.67e3
+  let g2s_code$code = 2 * pi * 100e3 * mag((v(x2p_s) - v(x2n_s)) / (v(x1p_s) - v(x1n_s))) / 512e3
   print g1_code$code g2_code$code g1s_code$code g2s_code$code
 end
 .endc

@@ -10,8 +10,8 @@ module doorza_modulator #(
     parameter real CLIP1      = 0.0,      // largest |V1|, V differential; 0 is none
 
     // SECOND INTEGRATOR
-    parameter real A2         = 682.67e3, // 1/(R2 C2), 1/s
-    parameter real RATIO2     = 0.75,     // R2/Rd2
+    parameter real A2         = 512.0e3, // 1/(R2 C2), 1/s
+    parameter real RATIO2     = 1.0,      // R2/Rd2, a ratio of unit counts
     parameter real GAIN2      = 0.0,
     parameter real BANDWIDTH2 = 0.0,
     parameter real CLIP2      = 0.0,

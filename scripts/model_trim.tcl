@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] trim_search.tcl]
 
 namespace eval model_trim {
     variable design_a1 614.4e3   ;# 1/(R1 C1) at the design values, 1/s
-    variable design_a2 682.67e3  ;# 1/(R2 C2)
+    variable design_a2 512e3  ;# 1/(R2 C2)
 }
 
 # A finite number: Tcl reads nan and inf as doubles

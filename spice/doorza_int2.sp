@@ -5,13 +5,18 @@
 + vrefp vrefn up upb dn dnb join joinb rst trim0 trim1 trim2 trim3 vcm ibias
 + vdd vss
 
-* input resistors, 3 x 78.125 kOhm units a side
+* input resistors, 4 x 78.125 kOhm units a side (312.5 kOhm): R2 = Rd2, a
+* ratio of like units, puts the second DAC coefficient at 2.5 x 4/3 = 3.33
+* against x1, where the loop's peak SNDR is flat over the trimmed g of 0.95
+* to 1.05 (at 2.5 the best g was near 0.85); the DAC current is unchanged
 xr2p1 vinp r2p_a vss sky130_fd_pr__res_high_po w=1 l=239.34
 xr2p2 r2p_a r2p_b vss sky130_fd_pr__res_high_po w=1 l=239.34
-xr2p3 r2p_b sump vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2p3 r2p_b r2p_c vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2p4 r2p_c sump vss sky130_fd_pr__res_high_po w=1 l=239.34
 xr2n1 vinn r2n_a vss sky130_fd_pr__res_high_po w=1 l=239.34
 xr2n2 r2n_a r2n_b vss sky130_fd_pr__res_high_po w=1 l=239.34
-xr2n3 r2n_b sumn vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n3 r2n_b r2n_c vss sky130_fd_pr__res_high_po w=1 l=239.34
+xr2n4 r2n_c sumn vss sky130_fd_pr__res_high_po w=1 l=239.34
 
 * DAC resistors, 4 units a side
 * headp feeds sump: with q = 1 (up) the output is pulled down.

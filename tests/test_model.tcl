@@ -6,7 +6,7 @@ set folder [file join $root build tests model]
 file mkdir $folder
 set period 488.28125e-9
 set a1 614.4e3
-set a2 682.67e3
+set a2 512.0e3
 
 # One period of the ideal equations from the states at its rising edge:
 # the window is open for the first half period with the bit's DAC levels.
@@ -46,7 +46,7 @@ proc step_error {binary name vin parameters} {
     }
     return $worst
 }
-set design [list $a1 2.0 $a2 0.75 -0.8 0.8 0.8 -0.8]
+set design [list $a1 2.0 $a2 1.0 -0.8 0.8 0.8 -0.8]
 
 # IDEAL MODEL
 if {[catch {model_run::build [file join $folder ideal] {}} ideal]} {

@@ -45,7 +45,7 @@ check "trimmed record refuses a record with no points" [catch {model_trim::read_
 check "trimmed record refuses a missing file" [catch {model_trim::read_sweep [file join $folder none.txt]}]
 
 # LOOP COEFFICIENTS
-lassign [model_trim::coefficients {A1 552.96e3 A2 750.937e3}] g1 g2
+lassign [model_trim::coefficients {A1 552.96e3 A2 563.2e3}] g1 g2
 check "g1 against the design 1/(R1 C1)" [near $g1 0.9 1e-6] $g1
 check "g2 against the design 1/(R2 C2)" [near $g2 1.1 1e-5] $g2
 check "coefficients refuse a missing A2" [catch {model_trim::coefficients {A1 6e5}}]

@@ -11,9 +11,12 @@ is the buffered clock delayed by a fixed Td of about 6 ns, so every pulse lasts
 exactly the clock's high time, carries one rising and one falling edge, and
 does not depend on the comparator's decision time. While the window is closed
 an lvt transmission gate joins the two DAC heads and the differential DAC
-current is zero. By the impulse-invariant transform for a pulse over the first
-half period the loop filter is -(2 + 2.5s)/s^2, so the DAC gains are 2 at the
-input and 2.5 after the first integrator.
+current is zero. The loop filter is -(2 + 3.33s)/s^2: the DAC gains are 2 at
+the input and 3.33 after the first integrator, counted against x1 (R2 = Rd2).
+The impulse-invariant transform of (1 - z^-1)^2 for a pulse over the first
+half period gives 2.5 for the second; 3.33 is where the peak SNDR is flat over
+the trimmed spread of the first integrator's 1/(R C), which divides that
+coefficient (design review V7).
 
 ```
                  R1    C1                 R2    C2
