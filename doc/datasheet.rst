@@ -188,37 +188,37 @@ from runs outside CI name their make target.
      - Source
      - Run
    * - peak SNDR in the 16 kHz band, 968.75 Hz tone, 2^16 periods (dB)
-     - 69.11
-     - 70.69
-     - 71.94
+     - 71.77
+     - 73.15
+     - 73.15
      - 66 min
      - model
      - CI, ``model``
    * - input amplitude at that peak (dBFS)
-     - -7
+     - -1.5
      - -1.5
      - -1.5
      -
      - model
      - CI, ``model``
    * - SNDR loss with 100 ps rms on each window edge (dB)
-     - 0.20
-     - 0.64
-     - 0.64
-     - 1 max, stretch
+     - 0.75
+     - 2.13
+     - 2.13
+     - 1 max, stretch, unmet
      - model
      - CI, ``model``
    * - SNDR loss with the DAC's edge asymmetry doubled (dB)
-     - -0.68
-     - -0.49
-     - 0.10
+     - -0.07
+     - 0.95
+     - 0.95
      - 1 max, stretch
      - model
      - CI, ``model``
    * - model against transistors, corrected density at +-0.4 V (% FS)
-     - 0.033
-     - 0.033
-     - 0.082
+     - 0.045
+     - 0.045
+     - 0.116
      - 1 max
      - model and extracted
      - CI, ``agree``
@@ -237,45 +237,45 @@ from runs outside CI name their make target.
      - extracted
      - CI, ``loop_duty``
    * - DC gain error, fit over -0.7 V to +0.7 V (%), tt and ss_cold
-     - +0.559
-     - +0.559
-     - +0.598
+     - +0.535
+     - +0.601
+     - +0.601
      -
      - extracted
      - ``make dc-transfer``
    * - DC offset, same fit (% FS), tt and ss_cold
-     - -0.0014
-     - -0.0001
-     - -0.0001
+     - -0.0097
+     - +0.0025
+     - +0.0025
      -
      - extracted
      - ``make dc-transfer``
    * - largest DC transfer error against the input (% FS), tt and ss_cold
-     - 0.450
-     - 0.450
-     - 0.567
+     - 0.434
+     - 0.460
+     - 0.460
      -
      - extracted
      - ``make dc-transfer``
    * - DC gain error, same inputs and fit (%)
-     - +0.313
-     - +0.598
-     - +0.598
+     - +0.319
+     - +0.624
+     - +0.624
      -
      - model
      - CI, ``model``
    * - overload recovery after 100 cycles at +1.0 V, back to +0.4 V (cycles),
        tt only
      -
-     - 26
+     - 28
      -
      -
      - extracted
      - ``make overload``
    * - excess loop delay, clock edge to DAC current, worst cycle (ns)
-     - 5.58
-     - 7.31
-     - 11.12
+     - 5.59
+     - 7.35
+     - 11.58
      - 24 max
      - extracted
      - CI, ``loop``
@@ -287,9 +287,9 @@ from runs outside CI name their make target.
      - extracted
      - CI, ``loop``
    * - reference current into vrefp, mean at +-0.4 V (uA)
-     - 2.68
-     - 3.02
-     - 3.22
+     - 2.67
+     - 3.01
+     - 3.23
      -
      - extracted
      - CI, ``loop`` records
@@ -310,43 +310,43 @@ from runs outside CI name their make target.
    * - input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms)
      - 25.4
      - 25.4
-     - 27.3
+     - 27.5
      - 60 max
      - schematic
      - CI, ``noise``
    * - input offset, mean +- 3 sigma, 30 mismatch samples, larger side (mV),
        tt only in CI
      -
-     - 6.74
      -
-     - 12 max
+     - 6.71
+     -
      - schematic
      - CI, ``offset``
    * - first integrator loop unity-gain frequency (MHz)
-     - 4.92
-     - 5.93
-     - 7.33
+     - 4.94
+     - 5.95
+     - 7.36
      - 4 min
      - schematic
      - CI, ``ota1``
    * - first integrator phase margin (deg)
-     - 71.3
-     - 75.9
-     - 81.9
+     - 70.8
+     - 75.5
+     - 81.5
      - 55 min
      - schematic
      - CI, ``ota1``
    * - first OTA gain at 10 Hz with its load (dB)
-     - 70.6
-     - 72.2
-     - 72.2
+     - 71.1
+     - 72.8
+     - 72.8
      - 60 min
      - schematic
      - CI, ``ota1``
    * - second integrator loop unity-gain frequency (MHz)
-     - 5.14
-     - 6.19
-     - 7.62
+     - 5.16
+     - 6.20
+     - 7.64
      - 4 min
      - schematic
      - CI, ``ota2``
@@ -397,17 +397,19 @@ Notes on the table:
 
 - The peak SNDR is the largest SNDR of a sweep from -12 to -1 dBFS, at
   trim code 8. At ff_hot at code 8, where the model bench fits g1 and g2 at
-  1.16 and 1.23, the lowest SNDR from -6 to -1 dBFS is 63.80 dB, so inputs
-  there should stay at or below -3 dBFS for 66 dB, or the trim should be
-  set (69.26 dB at code 15, Capacitor trim). The jitter row is met at every
-  corner since the trim circuit went in (1.06 to 1.35 dB before it); the
-  cause of the change was not separated. An asymmetry loss below
-  zero means no loss that the SNDR's spread of about a decibel from one
-  amplitude to the next can show.
+  1.16 and 1.23, the lowest SNDR from -6 to -1 dBFS is 69.48 dB, and
+  68.99 dB at ss_cold, where they are 0.74 and 0.78: with the second DAC
+  coefficient at 3.33 the whole R C spread holds 66 dB up to -1 dBFS at
+  code 8 (Capacitor trim). The jitter stretch row is unmet at tt and
+  ss_cold: the quantization floor fell with that coefficient and the
+  jitter's noise did not (0.20 to 0.64 dB with the coefficient at 2.5). An
+  asymmetry loss below zero means no loss that the SNDR's spread of about
+  a decibel from one amplitude to the next can show.
 - At +-0.4 V the loop settles into a periodic pattern and the DC row reads
   exactly 0. The DC transfer run shows the gain error that the row cannot
-  see: +0.56 % at tt and +0.60 % at ss_cold on the transistors, against
-  +0.66 % and +0.62 % on the model. The DAC's heads swing 0.798 V rather
+  see: +0.60 % at tt and +0.54 % at ss_cold on the transistors (``make
+  dc-transfer`` on commit b65820c), against +0.62 % and +0.32 % on the
+  model (CI). The DAC's heads swing 0.798 V rather
   than 0.8 V and the pulse is a little shorter than half a period (the
   model bench's ``dac1_one_v`` and its edge figures).
 - The DC transfer run corrects each density by the first integrator's change
@@ -417,12 +419,12 @@ Notes on the table:
   cycle on reads within 2 % FS of the input. Shorter windows never stay
   inside that band, because the recovered loop moves between patterns one
   bit apart. Every integrator output is back within 0.5 V of 0.9 V after
-  22 cycles. Both integrators go from rail to rail during the overload. The
+  26 cycles. Both integrators go from rail to rail during the overload. The
   record is ``doc/overload.rst``.
 - The reference current into vrefp is the mean of the pin current over the
   200 counted cycles of both loop copies, a trapezoid mean over the loop
-  bench's records of the CI run on commit 5b22b43. The pins feed only the DAC heads and the common-mode
-  divider, both of which return their current into vrefn, so the same
+  bench's records of the CI run on these sources. The pins feed only the
+  DAC heads and the common-mode divider, both of which return their current into vrefn, so the same
   current leaves by vrefn. While a window is open the first DAC draws about
   3.2 uA and the second 1.3 uA.
 - The input resistance is read at 100 kHz at the input pins of the first
@@ -585,9 +587,9 @@ point at 100 kHz), and the code is chosen that makes the larger of
 |g1 - 1| and |g2 - 1| least. Any measure of R C of the same poly resistor
 and MIM capacitor on the die, mapped through the same rule, serves.
 
-The trim figures of the CI run on a clean clone of commit 5b22b43 (the
-``trim`` and ``model`` benches; the first integrator extracted unless the
-source says schematic):
+The trim figures of the CI run on these sources (the ``trim`` and
+``model`` benches; the first integrator extracted unless the source says
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -606,80 +608,89 @@ source says schematic):
      -
      - extracted
    * - residual, larger of abs(g1 - 1) and abs(g2 - 1) (%)
-     - 4.90
-     - 4.33
+     - 5.21
      - 4.29
+     - 4.26
      - 4 max, unmet
      - extracted
-   * - the same, first integrator from its schematic (%)
-     - 1.36
-     - 2.71
-     - 1.91
+   * - code chosen, first integrator from its schematic
+     - 7
+     - 2
+     - 15
+     -
+     - schematic
+   * - residual at that code (%)
+     - 1.65
+     - 2.67
+     - 2.13
      - 4 max
      - schematic
-   * - first / second integrator loop bandwidth at that code (MHz)
-     - 5.97 / 6.23
-     - 5.02 / 5.26
-     - 7.16 / 7.42
+   * - first / second integrator loop bandwidth at the extracted code (MHz)
+     - 5.99 / 6.25
+     - 5.04 / 5.28
+     - 7.18 / 7.44
      - 4 min
      - schematic
    * - g1 / g2 fitted by the model bench at code 8
-     - 0.917 / 0.957
-     - 0.744 / 0.773
-     - 1.160 / 1.227
+     - 0.918 / 0.960
+     - 0.744 / 0.776
+     - 1.160 / 1.229
      -
      - model
    * - g1 / g2 fitted by the model bench at its chosen code
      - 0.978 / 1.027
-     - 0.953 / 1.005
+     - 0.953 / 1.006
      - 0.954 / 1.005
      -
      - model
    * - trimmed peak SNDR (dB)
-     - 69.64
-     - 69.82
-     - 70.52
-     - 70 min, unmet
+     - 72.47
+     - 72.47
+     - 72.69
+     - 70 min
      - model
    * - trimmed lowest SNDR, -6 to -1 dBFS (dB)
-     - 67.56
-     - 67.41
-     - 69.26
+     - 69.85
+     - 69.86
+     - 69.25
      - 66 min
      - model
    * - lowest SNDR, -6 to -1 dBFS, code 8 (dB)
-     - 69.16
-     - 69.84
-     - 63.80
+     - 69.52
+     - 68.99
+     - 69.48
      -
      - model
    * - first / second OTA common-mode loop phase margin, code 0 (deg)
      - 65.8 / 65.6
-     - 70.0 / 70.0
+     - 70.1 / 70.0
      - 61.8 / 61.3
      - 55 min
      - schematic
    * - the same, code 15 (deg)
-     - 65.6 / 65.3
-     - 69.9 / 69.8
-     - 61.7 / 60.9
+     - 65.6 / 65.2
+     - 69.9 / 69.7
+     - 61.5 / 60.8
      - 55 min
      - schematic
 
 The residual with the first integrator extracted misses 4 % because the
 extraction counts metal4 over metal3 through each MIM unit's top plate
 (about 4.1 % of C1, design review M2), a term absent on silicon that the
-second integrator, still a schematic, does not carry. The schematic column
-is the one for the circuit as it will be built, and its row stands in for
-the extracted one, which stays on the pending list, as does the trimmed peak SNDR (the best g of this loop is near
-0.85, not 1). The common-mode phase margins at ff_hot are under the design goal of
-66 degrees, which is not a limit.
+second integrator, still a schematic, does not carry: with C1 read high,
+the search settles between a low g1 and a high g2 (0.977 and 1.052 at tt).
+The schematic column is the one for the circuit as it will be built, and
+its row stands in for the extracted one, which stays on the pending list.
+The common-mode phase margins at ff_hot are under the design goal of 66
+degrees, which is not a limit.
 
 The trimmed model's SNDR is given in the electrical table and drawn dashed
-in the model curve below. For this loop the best g is near 0.85, so the
-trim to g = 1 lowers the peak at tt and ss_cold by about 1 dB. It raises
-the lowest SNDR from -6 to -1 dBFS at ff_hot from under 64 dB to over
-69 dB, which is what the trim is for.
+in the model curve below. The second DAC coefficient is 3.33 against x1
+(R2 equal to Rd2), where the peak SNDR of this loop is flat over the
+trimmed g1 of 0.95 to 1.05: the trim holds the peak near 72.5 dB at every
+corner, and the lowest SNDR from -6 to -1 dBFS near 69.5 dB. With the
+coefficient at 2.5 the best g was near 0.85, and the trimmed peak read
+69.64 and 69.82 dB at tt and ss_cold (design notes, Capacitor trim).
 
 Decimator
 ---------
@@ -702,17 +713,18 @@ Curves
 ------
 
 The model's SNDR against input amplitude at each corner and its spectrum at
-the peak amplitude at ff_hot, the worst corner, were drawn by
-``make model-plot``, which reran the model bench at the three corners and
-gave the same figures as CI.
+the peak amplitude at ff_hot, the worst corner at code 8, were drawn by
+``tclsh scripts/plot_model.tcl -analyse-only`` (the drawing step of
+``make model-plot``) from the model bench's records of the CI run on these
+sources.
 
 .. image:: model_sndr.png
 
 .. image:: model_spectrum.png
 
 The first integrator's loop gain at tt at trim code 8 (``make plot-loop-gain``,
-the ota1 bench's circuit on the schematic). The loop crosses 0 dB at 5.93 MHz
-with a phase margin of 75.9 deg. Near 14 MHz the gain has a notch, where the
+the ota1 bench's circuit on the schematic). The loop crosses 0 dB at 5.95 MHz
+with a phase margin of 75.5 deg. Near 14 MHz the gain has a notch, where the
 capacitive path past the opened gate cancels the OTA's, and above it the
 measured gain stays near -3 dB with its phase between +40 and 0 deg, far from
 -180 deg.

@@ -22,7 +22,7 @@ density less the input, in percent of full scale. A straight line is
 fitted to the corrected density against the input in units of full scale,
 and its slope less 1 is the gain error.
 
-Command: ``signoff sim datasheet/runs.toml dc_transfer --corner tt,ss_cold --at vin=-0.7,-0.525,-0.35,-0.175,0,0.175,0.35,0.525,0.7 -j 4`` (exit status 0, 18 minutes)
+Command: ``signoff sim datasheet/runs.toml dc_transfer --corner tt,ss_cold --at vin=-0.7,-0.525,-0.35,-0.175,0,0.175,0.35,0.525,0.7 -j 4`` (exit status 0, 86 minutes)
 
 - tt: tt, 1.8 V, 27 C, g = 1.0
 - ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high, g = 0.81
@@ -37,8 +37,8 @@ sign must give the smallest.
 =======  ==============  =============  ===========  ====================  ========  ======  =============
 corner   gain error (%)  offset (% FS)  offset (mV)  largest error (% FS)  residual  raw     sign reversed
 =======  ==============  =============  ===========  ====================  ========  ======  =============
-tt       +0.559          -0.0001        -0.001       0.450                 0.0343    0.1007  0.1822
-ss_cold  +0.598          -0.0014        -0.011       0.567                 0.0304    0.1354  0.2502
+tt       +0.601          +0.0025        +0.020       0.460                 0.0504    0.1007  0.1747
+ss_cold  +0.535          -0.0097        -0.078       0.434                 0.0368    0.0000  0.0370
 =======  ==============  =============  ===========  ====================  ========  ======  =============
 
 tt
@@ -47,15 +47,15 @@ tt
 =========  =======  ========  =========  ============  ===========  ===========  ========  =======
 input (V)  density  dV1 (mV)  corrected  error (% FS)  V1 peak (V)  V2 peak (V)  wall (s)  CPU (s)
 =========  =======  ========  =========  ============  ===========  ===========  ========  =======
--0.700     -0.8800  -71.5     -0.87950   -0.450        0.309        0.318        210       210
--0.525     -0.6600  +17.4     -0.66012   -0.387        0.298        0.171        214       214
--0.350     -0.4400  +33.1     -0.44023   -0.273        0.285        0.150        214       214
--0.175     -0.2200  +43.7     -0.22030   -0.155        0.229        0.118        219       219
-+0.000     +0.0000  +15.7     -0.00011   -0.011        0.139        0.095        211       211
-+0.175     +0.2200  -26.4     +0.22018   +0.143        0.236        0.121        212       212
-+0.350     +0.4433  +404.4    +0.44052   +0.302        0.280        0.142        211       211
-+0.525     +0.6600  -21.8     +0.66015   +0.390        0.319        0.192        207       207
-+0.700     +0.8800  +86.3     +0.87940   +0.440        0.303        0.316        223       223
+-0.700     -0.8800  -57.1     -0.87960   -0.460        0.356        0.232        1423      972
+-0.525     -0.6600  +92.9     -0.66065   -0.440        0.307        0.116        1429      983
+-0.350     -0.4400  +77.9     -0.44054   -0.304        0.271        0.103        1470      1020
+-0.175     -0.2200  +46.3     -0.22032   -0.157        0.218        0.093        1471      1030
++0.000     +0.0000  +4.1      -0.00003   -0.003        0.131        0.074        1066      889
++0.175     +0.2200  -32.8     +0.22023   +0.148        0.214        0.091        1132      960
++0.350     +0.4433  +335.3    +0.44100   +0.350        0.266        0.100        1185      1024
++0.525     +0.6600  -81.9     +0.66057   +0.432        0.325        0.134        1099      938
++0.700     +0.8800  +63.7     +0.87956   +0.456        0.355        0.233        963       960
 =========  =======  ========  =========  ============  ===========  ===========  ========  =======
 
 ss_cold
@@ -64,15 +64,15 @@ ss_cold
 =========  =======  ========  =========  ============  ===========  ===========  ========  =======
 input (V)  density  dV1 (mV)  corrected  error (% FS)  V1 peak (V)  V2 peak (V)  wall (s)  CPU (s)
 =========  =======  ========  =========  ============  ===========  ===========  ========  =======
--0.700     -0.8800  +70.5     -0.88060   -0.560        0.276        0.177        227       226
--0.525     -0.6600  -24.8     -0.65979   -0.354        0.258        0.117        234       233
--0.350     -0.4367  +363.9    -0.43979   -0.229        0.216        0.095        228       228
--0.175     -0.2200  +20.9     -0.22018   -0.143        0.191        0.090        220       220
-+0.000     +0.0000  +18.3     -0.00016   -0.016        0.119        0.072        217       217
-+0.175     +0.2200  +12.0     +0.21990   +0.115        0.191        0.089        221       221
-+0.350     +0.4400  -9.0      +0.44008   +0.258        0.223        0.093        215       215
-+0.525     +0.6600  +29.9     +0.65974   +0.349        0.260        0.118        208       208
-+0.700     +0.8833  +310.3    +0.88067   +0.567        0.284        0.194        208       208
+-0.700     -0.8800  -76.3     -0.87935   -0.434        0.316        0.135        787       784
+-0.525     -0.6600  +37.7     -0.66032   -0.407        0.275        0.093        817       815
+-0.350     -0.4400  +22.6     -0.44019   -0.269        0.224        0.078        933       930
+-0.175     -0.2200  +30.7     -0.22026   -0.151        0.186        0.073        1014      1012
++0.000     +0.0000  +11.2     -0.00010   -0.010        0.122        0.060        1009      1006
++0.175     +0.2200  -43.2     +0.22037   +0.162        0.186        0.074        955       953
++0.350     +0.4400  -8.6      +0.44007   +0.257        0.228        0.078        887       885
++0.525     +0.6600  +19.3     +0.65983   +0.358        0.277        0.093        755       754
++0.700     +0.8800  +108.3    +0.87907   +0.407        0.318        0.144        752       751
 =========  =======  ========  =========  ============  ===========  ===========  ========  =======
 
 dV1 is the change of V1 over the counted window. The peaks are the largest

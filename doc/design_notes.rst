@@ -303,7 +303,8 @@ Datasheet runs and CI
   bound by the whole-loop benches: loop, loop_duty and powerdown took about
   6 minutes a corner each, and agree runs the same loop before its model.
 
-- The CI run on commit 5b22b43 took 83 minutes against the plan's 30.
+- The first CI run of the trim, on a commit not kept in history, took 83
+  minutes against the plan's 30.
   With the trim switches in both integrators the whole-loop benches take 13
   to 20 minutes a corner instead of about 6, and the faults stage runs the
   rows once more on a clean copy before planting its faults (rows 2,178 s,
@@ -314,9 +315,20 @@ Datasheet runs and CI
   count it as caught. The fault is now judged on the search with the first
   integrator from its schematic, a row that passes clean (1.36, 2.71 and
   1.91 %) and read 13.29, 20.55 and 28.08 % with the fault in that run.
+- The CI run of the change of R2 gave no agreement figure at ff_hot. The
+  ``agree`` bench runs the loop bench's whole loop, then its edge deck and
+  the model, and was allowed 25 minutes, less than the loop bench's own 30.
+  With four simulator-accuracy runs beside that CI run (one of them at
+  normal priority) its loop took 21 minutes at each corner and the whole
+  bench 24 and 25 minutes at tt and ss_cold; at ff_hot the command was
+  ended at 25 minutes and sign-off counted the row as an error. The bench is now allowed 40 minutes. Run by
+  ``signoff sim signoff/doorza.toml agree --corner ff_hot`` beside the
+  same accuracy runs and a DC transfer run, the bench took 24 minutes and
+  read 0.056 % FS; the CI figures are in the README.
 
 - The transistor tone at reltol 1e-3 (``make accuracy``, tt, code 8,
-  commit 5b22b43) read 65.47 dB SNDR and -75.6 dBc H2, 5.5 dB under the
+  with the second DAC coefficient at 2.5, on a commit not kept in history)
+  read 65.47 dB SNDR and -75.6 dBc H2, 5.5 dB under the
   model without noise at the same point (70.93 dB, -98.6 dBc;
   doc/accuracy.rst). The run at 1e-4 that would separate the simulator's
   step from the circuit was stopped before it ended, so the cause is still
@@ -571,3 +583,37 @@ Capacitor trim
   CMFB loop (its crossing fell from 0.69 to 0.49 MHz). It is not built: it
   adds a 1 MOhm resistor to the drawn first integrator and needs the
   wake-up and mode records run again.
+- The trimmed peak SNDR first read 69.64, 69.82 and 70.52 dB at tt,
+  ss_cold and ff_hot against the 70 dB row (model bench, first integrator
+  extracted, in the CI run of the trim on a commit not kept in history),
+  with the second DAC coefficient at 2.5 against x1. A one-bit quantizer
+  does not see the scale of x2, so the noise transfer depends on that
+  coefficient over g1, and a trim that brings g1 to 1 left the loop at 2.5,
+  on the falling side of its peak: scratch sweeps of the ideal model read
+  a peak of 72.9 dB near 2.94 and 70.9 dB at 2.5, and at 2.5 the best g
+  was near 0.85. A second attempt, a scratch copy of the search aimed at
+  g = 0.9, read 71.07 and 71.39 dB at tt and ss_cold, but would need the
+  trim range widened to about 1.37 of the design capacitance. The third,
+  built, makes R2 equal to Rd2 (four 78.125 kOhm units a side, 312.5 kOhm),
+  a ratio of like units that puts the coefficient at 3.33; the ideal
+  model's peak is near 72.5 dB and flat from about 3.2 to 3.5, so the
+  trimmed g1 of 0.95 to 1.05 stays on it. The model bench then read 72.47,
+  72.47 and 72.69 dB (``signoff sim`` of the model bench at each corner
+  before the change was committed; the CI figures are in the README). The
+  DAC current does not change, and x2 swings 3/4 as far.
+- With the coefficient at 3.33 the quantization floor fell and the 100 ps
+  rms jitter's noise did not, so the SNDR loss with jitter at tt rose from
+  0.64 to about 2.1 dB while the SNDR with jitter rose from about 70.0 to
+  71.0 dB (the same runs). The loss is a stretch row, printed and gating
+  nothing. Of the records outside CI made before this change, the model at
+  the crossings, the DC transfer and the overload run were run again on
+  it, and the simulator-accuracy runs started again (doc/accuracy.rst marks
+  any that had not ended); the crossings, modes and sleep records were not
+  (README, Power modes).
+- The model's DC gain error at ss_cold reads +0.32 % (CI), against +0.54 %
+  on the transistors (``make dc-transfer``, both on commit b65820c); at tt
+  they read +0.62 and +0.60 %. The gap at ss_cold came with the trim
+  circuit: the first CI run of the trim read +0.36 % on the model, where
+  the record before the trim had +0.62 % on the model and +0.60 % on the
+  transistors. The cause is not separated; the agreement row at +-0.4 V
+  reads 0.116 % FS at ss_cold against its 1 %.

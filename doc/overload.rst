@@ -28,28 +28,28 @@ stray bit of the transient in, so the state count is given beside it. It
 is the number of cycles until every side of both integrators stays within
 0.5 V of 0.9 V, the range that the states are scaled to.
 
-Command: ``signoff sim datasheet/runs.toml overload --corner tt`` (exit status 0, 4 minutes)
+Command: ``signoff sim datasheet/runs.toml overload --corner tt`` (exit status 0, 19 minutes)
 
 ==============================================================  =======  ====
 figure                                                          value    unit
 ==============================================================  =======  ====
 cycles at +1.0 V                                                100
-cycles to recover, 128-cycle window                             26
-cycles until every integrator side stays within 0.5 V of 0.9 V  22
-density from one window past the recovered cycle to the end     0.5
+cycles to recover, 128-cycle window                             28
+cycles until every integrator side stays within 0.5 V of 0.9 V  26
+density from one window past the recovered cycle to the end     0.5052
 largest deviation of a 32-cycle window, likewise                6.25     % FS
 largest deviation of a 64-cycle window, likewise                3.125    % FS
 largest deviation of a 128-cycle window, likewise               1.5625   % FS
-x1p, largest excursion from 0.9 V in the overload               -0.8937  V
+x1p, largest excursion from 0.9 V in the overload               -0.8941  V
 x1n, largest excursion from 0.9 V in the overload               0.8898   V
-x2p, largest excursion from 0.9 V in the overload               0.9169   V
-x2n, largest excursion from 0.9 V in the overload               -0.9021  V
-x1p, largest excursion while recovering                         -0.8991  V
+x2p, largest excursion from 0.9 V in the overload               0.9091   V
+x2n, largest excursion from 0.9 V in the overload               -0.8978  V
+x1p, largest excursion while recovering                         -0.8994  V
 x1n, largest excursion while recovering                         0.8904   V
-x2p, largest excursion while recovering                         0.9192   V
-x2n, largest excursion while recovering                         -0.9058  V
-ngspice wall time                                               234.64   s
-ngspice CPU time                                                234.5    s
+x2p, largest excursion while recovering                         0.9095   V
+x2n, largest excursion while recovering                         -0.9018  V
+ngspice wall time                                               1109.3   s
+ngspice CPU time                                                1101.7   s
 ==============================================================  =======  ====
 
 The overload lasts from the step up to the step down, and recovering from
@@ -58,6 +58,6 @@ the step down to the recovered cycle.
 Bits from 8 cycles before the step down to 16 cycles past the recovered
 cycle, with a bar before the first edge after the step:
 
-    11111111 | 111111111111111111111111100000111111111101
+    11111111 | 11111111111111111111111111000001111110111011
 
 Runs or checks that failed: 0

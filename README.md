@@ -55,39 +55,39 @@ simulated:
 |---|---|---|---|---|---|---|
 | DC error at +-0.4 V, 200 cycles (% FS) | loop | extracted | 0 | 0 | 1 | 2 |
 | DC error at 49.5 % clock duty (% FS) | loop_duty | extracted | 1 | 1 | 1 | 2 |
-| excess loop delay, worst cycle (ns) | loop | extracted | 7.31 | 11.12 | 5.58 | 24 |
+| excess loop delay, worst cycle (ns) | loop | extracted | 7.35 | 11.58 | 5.59 | 24 |
 | supply current, DAC reference current excluded (uA) | loop | extracted | 87.9 | 61.8 | 123.0 | 160 at tt |
 | of which vdd (uA) | loop | extracted | 87.5 | 61.5 | 122.6 | |
 | of which vrefp, DAC idle (uA) | loop | extracted | 0.335 | 0.306 | 0.376 | |
-| first OTA gain at 10 Hz with its load (dB) | ota1 | schematic | 72.2 | 71.4 | 70.6 | 60 |
-| first integrator loop UGB (MHz) | ota1 | schematic | 5.93 | 4.92 | 7.33 | 4 |
-| first integrator phase margin (deg) | ota1 | schematic | 75.9 | 81.9 | 71.3 | 55 |
-| first OTA CMFB phase margin (deg) | ota1 | schematic | 65.8 | 70.0 | 61.8 | 55 |
+| first OTA gain at 10 Hz with its load (dB) | ota1 | schematic | 72.8 | 72.0 | 71.1 | 60 |
+| first integrator loop UGB (MHz) | ota1 | schematic | 5.95 | 4.94 | 7.36 | 4 |
+| first integrator phase margin (deg) | ota1 | schematic | 75.5 | 81.5 | 70.8 | 55 |
+| first OTA CMFB phase margin (deg) | ota1 | schematic | 65.7 | 70.0 | 61.7 | 55 |
 | second OTA gain at 10 Hz with its load (dB) | ota2 | schematic | 77.4 | 76.5 | 75.5 | 60 |
-| second integrator loop UGB (MHz) | ota2 | schematic | 6.19 | 5.14 | 7.62 | 4 |
-| second integrator phase margin (deg) | ota2 | schematic | 73.9 | 80.5 | 68.7 | 55 |
-| second OTA CMFB phase margin (deg) | ota2 | schematic | 65.5 | 69.9 | 61.1 | 55 |
-| first / second OTA CMFB phase margin at trim code 0 (deg), project row | ota1, ota2 | schematic | 65.8 / 65.6 | 70.0 / 70.0 | 61.8 / 61.3 | 55 |
-| first / second OTA CMFB phase margin at trim code 15 (deg), project row | ota1, ota2 | schematic | 65.6 / 65.3 | 69.9 / 69.8 | 61.7 / 60.9 | 55 |
+| second integrator loop UGB (MHz) | ota2 | schematic | 6.20 | 5.16 | 7.64 | 4 |
+| second integrator phase margin (deg) | ota2 | schematic | 73.4 | 80.1 | 68.2 | 55 |
+| second OTA CMFB phase margin (deg) | ota2 | schematic | 65.4 | 69.9 | 61.1 | 55 |
+| first / second OTA CMFB phase margin at trim code 0 (deg), project row | ota1, ota2 | schematic | 65.8 / 65.6 | 70.1 / 70.0 | 61.8 / 61.3 | 55 |
+| first / second OTA CMFB phase margin at trim code 15 (deg), project row | ota1, ota2 | schematic | 65.6 / 65.2 | 69.9 / 69.7 | 61.5 / 60.8 | 55 |
 | bias current after a supply ramp from 0 V (uA) | startup | schematic | 4.98 | 3.42 | 7.04 | 1 |
-| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.4 | 26.1 | 27.3 | 60 |
-| the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 23.5 | 27.7 | 60 |
-| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.74 | | | 12 |
+| input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.4 | 26.4 | 27.5 | 60 |
+| the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 24.0 | 27.7 | 60 |
+| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.71 | | | 12 |
 | area of the drawn first integrator (um2) | lvs | cell, extracted | 71,299 | | | budget 100,000 |
-| peak SNDR in the 16 kHz band, code 8 (dB) | model | model | 70.69 | 71.94 | 69.11 | 66 |
-| SNDR loss with 100 ps rms jitter (dB), stretch | model | model | 0.64 | 0.20 | 0.52 | 1 |
-| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | -0.49 | -0.68 | 0.10 | 1 |
-| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.033 | 0.082 | 0.078 | 1 |
-| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.598 | 0.356 | 0.313 | |
+| peak SNDR in the 16 kHz band, code 8 (dB) | model | model | 73.15 | 72.27 | 71.77 | 66 |
+| SNDR loss with 100 ps rms jitter (dB), stretch, unmet | model | model | 2.13 | 1.16 | 0.75 | 1 |
+| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | 0.95 | 0.17 | -0.07 | 1 |
+| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.045 | 0.116 | 0.056 | 1 |
+| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.624 | 0.319 | 0.331 | |
 | off current at rest, vdd + vrefp + vrefn, en low (uA), project row | sleep | extracted | 0.0079 | 0.0028 | 0.261 | 1 |
 | wake-up after en rises (cycles), project row | powerdown | extracted | 0 | 0 | 0 | 200 |
 | trim code chosen | trim | extracted | 6 | 1 | 15 | |
-| trim residual, larger of abs(g1 - 1) and abs(g2 - 1) (%), project row, unmet | trim | extracted | 4.90 | 4.33 | 4.29 | 4 |
-| the same from the schematic of the first integrator (%), project row standing in | trim | schematic | 1.36 | 2.71 | 1.91 | 4 |
-| first / second integrator loop bandwidth at that code (MHz), project row | trim | schematic | 5.97 / 6.23 | 5.02 / 5.26 | 7.16 / 7.42 | 4 |
-| trimmed peak SNDR (dB), project row, unmet | model | model | 69.64 | 69.82 | 70.52 | 70 |
-| trimmed lowest SNDR, -6 to -1 dBFS (dB), project row | model | model | 67.56 | 67.41 | 69.26 | 66 |
-| lowest SNDR, -6 to -1 dBFS, code 8 (dB) | model | model | 69.16 | 69.84 | 63.80 | |
+| trim residual, larger of abs(g1 - 1) and abs(g2 - 1) (%), project row, unmet | trim | extracted | 5.21 | 4.29 | 4.26 | 4 |
+| the same from the schematic of the first integrator, at its codes 7, 2 and 15 (%), project row standing in | trim | schematic | 1.65 | 2.67 | 2.13 | 4 |
+| first / second integrator loop bandwidth at that code (MHz), project row | trim | schematic | 5.99 / 6.25 | 5.04 / 5.28 | 7.18 / 7.44 | 4 |
+| trimmed peak SNDR (dB), project row | model | model | 72.47 | 72.47 | 72.69 | 70 |
+| trimmed lowest SNDR, -6 to -1 dBFS (dB), project row | model | model | 69.85 | 69.86 | 69.25 | 66 |
+| lowest SNDR, -6 to -1 dBFS, code 8 (dB) | model | model | 69.52 | 68.99 | 69.48 | |
 | decimator testbench failures | decimator | RTL | 0 | | | 0 |
 | decimator outputs unknown after reset | decimator | RTL | 0 | | | 0 |
 | decimator route violations | flow | layout | 0 | | | 0 |
@@ -112,28 +112,25 @@ supply current counts the vrefp
 pin current that is not the DAC's (the common-mode divider in the bias),
 read in the operating point at the start of the loop run, where the DAC
 window is closed. signoff/doorza_int1.toml ends in `SIGNOFF PASS`.
-signoff/doorza.toml met every row but two project rows of the trim, both on
-the pending list, and its verdict was `SIGNOFF FAIL` on the trim fault
-(below); with that fault now judged on the schematic row, `SIGNOFF OPEN` is
-expected, but no whole CI run has been made since. The two open rows are
-the trim residual with the first integrator extracted (the extraction's
-overlap term, design review M2) and the trimmed peak SNDR (the best g of
-this loop is near 0.85, not 1).
+In the CI run of commit b65820c, whose circuits and benches these sources
+keep, signoff/doorza.toml met every row but the trim residual with the
+first integrator extracted, a project row that stands on the pending list
+with a reason that starts with 'tool:' (the extraction's overlap term,
+design review M2), and caught every planted fault. It ended in
+`SIGNOFF FAIL` on one error: the agree bench at ff_hot passed its 25-minute
+allowance, with simulator-accuracy and DC-transfer runs beside CI, and gave
+no figure. The bench is now allowed 40 minutes (design notes), and its
+ff_hot figure above is from `signoff sim signoff/doorza.toml agree --corner
+ff_hot` on the same sources. The jitter stretch row is printed as unmet and
+gates nothing.
 
-The last whole CI run, on a clean clone of commit 5b22b43, took 83 minutes
-on 8 cores, against the plan's 30: building a few seconds, unit tests
-155 s, `signoff/doorza_int1.toml` 21 s and `signoff/doorza.toml` 4,851 s,
-of which its rows 2,178 s and its five faults 2,672 s (each stage's time as
-make and signoff printed it; one to three simulator-accuracy runs shared
-the machine). The whole-loop benches now take 13 to 20 minutes a corner,
-against about 6 before the capacitor trim, and the faults stage runs the
-rows again on a clean copy before its faults. That run ended in
-`SIGNOFF FAIL`: the trim fault was judged on the extracted residual row,
-which fails without the fault too. The fault is now judged on the same
-search with the first integrator from its schematic
-(`trim_residual_schematic`, 1.36, 2.71 and 1.91 % clean, 13.29, 20.55 and
-28.08 % with the fault in that run). The CI time stands on the pending
-list.
+That CI run took 102 minutes on 8 cores against the plan's 30: unit tests
+170 s, `signoff/doorza_int1.toml` 21 s and `signoff/doorza.toml` 5,929 s,
+of which its rows 2,691 s and its five faults 3,238 s (each stage's time as
+make and signoff printed it, with the runs above beside it). The whole-loop
+benches took 16 to 24 minutes a corner under that load, against about 6
+before the capacitor trim, and the wake-up fault runs the power-down bench
+at each corner in turn. The CI time stands on the pending list.
 
 The DC error reads 0 or 1 % FS (one bit in 200) because a second-order loop
 at a DC input of half full scale settles into a periodic pattern whose
@@ -145,13 +142,14 @@ leaves out the noise of the bias block and of the second integrator, which
 the schematic row carries, so the schematic row is the one for the whole
 chain.
 
-The jitter stretch row is met at every corner with the trim circuit (0.64,
-0.20 and 0.52 dB), against 1.29, 1.35 and 1.06 dB before it. The trim
-switches lower each integrator's loop bandwidth (ota1 at tt from 6.58 to
-5.93 MHz), and the model's fitted loop delay and edges moved with the
-redrawn cell, so the loop's sensitivity to the window's edges changed; the
-cause was not separated further. An asymmetry loss below
-zero means no loss that the SNDR's spread of about a decibel from one
+The jitter stretch row is unmet at tt and ss_cold (2.13, 1.16 and 0.75 dB
+against 1 dB); it gates nothing. With the second DAC coefficient at 3.33
+the quantization floor fell and the noise of 100 ps rms on each window
+edge did not, so the loss grew while the SNDR with jitter rose to 71.01,
+71.12 and 71.03 dB. With the coefficient at 2.5 the same row read 0.64,
+0.20 and 0.52 dB and the SNDR with jitter at tt about 70 dB (a CI run on a
+commit not kept in history; design notes, Capacitor trim). The asymmetry
+stretch row is met, at 0.95 dB at tt; a loss below zero means no loss that the SNDR's spread of about a decibel from one
 amplitude to the next can show. The datasheet (`doc/datasheet.rst`) gives
 every figure with its minimum, typical and maximum, and the DC transfer and
 overload runs.
@@ -238,14 +236,17 @@ on sky130hd with CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95) and a
 
 `make dc-transfer` runs nine DC inputs from -0.7 V to +0.7 V over 50 + 600
 cycles at tt and ss_cold, one copy a run, and corrects each density by the
-first integrator's change of state. The gain error is +0.559 % at tt and
-+0.598 % at ss_cold, the offset under 0.002 % FS, and the largest error
-against the input 0.45 and 0.57 % FS (`doc/dc_transfer.rst`, 18 minutes with
-four runs side by side). The model's gain error on the same inputs is
-+0.661 % and +0.618 % (CI run). `make overload` drives +1.0 V (1.25 of full
+first integrator's change of state. On commit b65820c the gain error is
++0.601 % at tt and +0.535 % at ss_cold, the offset under 0.01 % FS, and the
+largest error against the input 0.46 and 0.43 % FS (`doc/dc_transfer.rst`,
+86 minutes with four runs side by side and other runs beside them; each run
+took about 4.6 times the CPU of the same run before the capacitor trim).
+The model's gain error on the same inputs is +0.624 % and +0.319 % (CI
+run): the model reads ss_cold's gain error 0.2 % low. `make overload` drives +1.0 V (1.25 of full
 scale) for 100 cycles and then +0.4 V at tt. Every 128-cycle window reads
-within 2 % FS of 0.5 from 26 cycles after the step on, and every integrator
-output is back within 0.5 V of 0.9 V after 22 cycles (`doc/overload.rst`).
+within 2 % FS of 0.5 from 28 cycles after the step on, and every integrator
+output is back within 0.5 V of 0.9 V after 26 cycles (`doc/overload.rst`,
+run on commit b65820c, 19 minutes).
 
 ## Power modes
 
@@ -277,9 +278,11 @@ current after a power-up with en low (peak 3.9, 2.7 and 5.9 uA at tt,
 ss_cold and ff_hot, under 1 uA after 11.8, 10.4 and 14.8 us) and after en
 falls (peak under 1.9 uA, under 1 uA after 0.9 us).
 
-These mode and sleep records were made before the capacitor trim and the
-common-mode divider of higher resistance (0.33 uA instead of 2 uA), and
-were not run again. The wake-up and off-current rows in the results above
+These mode and sleep records were made before the capacitor trim, the
+common-mode divider of higher resistance (0.33 uA instead of 2 uA) and the
+change of R2, and were not run again: with the trim switches a
+whole-loop run takes about four to five times the CPU it took before, so
+the record would hold the machine for several hours. The wake-up and off-current rows in the results above
 are from the final circuit.
 
 ## Capacitor trim
@@ -301,27 +304,34 @@ ota1 and ota2 decks at the chosen code for each loop bandwidth. The model
 bench runs the same search itself, then its edge, ota1 and ota2 decks again
 at the chosen code, and sweeps the trimmed model from -7 to -1 dBFS.
 
-In the CI run on a clean clone of commit 5b22b43 the trim bench chose codes
-6, 1 and 15 at tt, ss_cold and ff_hot. The loop bandwidth at that code is
-5.97 / 6.23, 5.02 / 5.26 and 7.16 / 7.42 MHz (first / second integrator),
-against the row's 4 MHz. The residual, the larger of |g1 - 1| and
-|g2 - 1|, reads 4.90, 4.33 and 4.29 % with the first integrator extracted
-against the row's 4 %, and 1.36, 2.71 and 1.91 % from its schematic. Most
-of the difference is the extraction's metal4-over-metal3 term through each
-MIM unit's top plate (design review M2), which is not on silicon and which
-C2, still a schematic, does not carry; it stays on the pending list with a
-reason that starts with 'tool:'. C1 is drawn at its design value for the
-same reason, and not made smaller by the extracted 0.29 pF.
+In the CI run on these sources the trim bench chose codes 6, 1 and 15 at
+tt, ss_cold and ff_hot. The loop bandwidth at that code is 5.99 / 6.25,
+5.04 / 5.28 and 7.18 / 7.44 MHz (first / second integrator), against the
+row's 4 MHz. The residual, the larger of |g1 - 1| and |g2 - 1|, reads
+5.21, 4.29 and 4.26 % with the first integrator extracted against the
+row's 4 %, and 1.65, 2.67 and 2.13 % from its schematic (codes 7, 2 and
+15). Most of the difference is the extraction's metal4-over-metal3 term
+through each MIM unit's top plate (design review M2), which is not on
+silicon and which C2, still a schematic, does not carry: with C1 read
+about 4 % high, the extracted search settles between a low g1 and a high
+g2. It stays on the pending list with a reason that starts with 'tool:'.
+C1 is drawn at its design value for the same reason, and not made smaller
+by the extracted 0.29 pF.
 
 The model bench runs the same search and reads a trimmed peak SNDR of
-69.64, 69.82 and 70.52 dB against the row's 70 dB (unmet at tt and
-ss_cold), and a trimmed lowest SNDR from -6 to -1 dBFS of 67.56, 67.41 and
-69.26 dB against 66 dB. This loop's best g is near 0.85, not 1, so a
-search that brings g to 1 gives away about 1.5 dB of peak (pending list).
-At code 8 the lowest SNDR from -6 to -1 dBFS at ff_hot is 63.80 dB; the
-trim brings it to 69.26 dB. The common-mode loops' phase margins at codes 0
-and 15 are in the results table; at ff_hot they stay near 61 degrees,
-under the design goal of 66 degrees (pending list).
+72.47, 72.47 and 72.69 dB against the row's 70 dB, and a trimmed lowest
+SNDR from -6 to -1 dBFS of 69.85, 69.86 and 69.25 dB against 66 dB. The
+peak row was missed twice with the second DAC coefficient at 2.5 (69.64,
+69.82 and 70.52 dB in the first CI run of the trim, on a commit not kept
+in history), because that loop's best g was near 0.85 and the trim brings
+g to 1. R2 is now equal to Rd2, which puts the coefficient at 3.33 against
+x1, where the peak is flat over the trimmed g (design notes, Capacitor
+trim). At code 8 the lowest SNDR from -6 to -1 dBFS is 69.52, 68.99 and
+69.48 dB, so with this coefficient ff_hot no longer needs the trim for
+66 dB (63.80 dB at code 8 with the coefficient at 2.5). The common-mode
+loops' phase margins at codes 0 and 15 are in the results table; at
+ff_hot they stay near 61 degrees, under the design goal of 66 degrees
+(pending list).
 
 ## Drawn first integrator
 
@@ -390,7 +400,8 @@ headroom; the loop at tt and ss_cold with 1 kOhm on each reference pin;
 start-up from supply ramps of 1 us and 1 ms and after a dip to 0.6 V for
 10 us at ss_cold and ff_hot; and the comparator's decision time at 1 mV and
 0.1 mV against Td at ff_hot. The record was renewed on commit f9ca3bc,
-after the power-mode work. Every figure with a limit was met. The decision
+after the power-mode work, and not run again after the capacitor trim and
+the change of R2. Every figure with a limit was met. The decision
 bench itself was mended first, because the enable flip-flop now gates the
 first clock edges (design notes, Benches). `doc/crossings.rst` holds every
 figure with the command that made it.
@@ -478,11 +489,12 @@ failures all stand on the pending list ends in `SIGNOFF OPEN`.
 `make spectra` (the loop with the first integrator extracted, reltol 1e-4,
 a tone on bin 5 at -6 and -1 dBFS, 64 + 8192 periods, at tt and ff_hot)
 has not produced a record. Each of its four runs takes about 3.4 hours of
-CPU; a run on commit c632d7d reached 2 hours 25 minutes each before the
-machine was restarted and its outputs were lost, and a second start on
-commit 5b22b43 was stopped because it could not end in the time left. The
-model's SNDR has still not been set beside a transistor spectrum of this
-length (pending list).
+CPU. A first start reached 2 hours 25 minutes each before the machine was
+restarted and its outputs were lost, and a second start was stopped because
+it could not end in the time left; both ran the loop with the second DAC
+coefficient at 2.5, on commits not kept in history. None has been started
+on the present circuit. The model's SNDR has still not been set beside a
+transistor spectrum of this length (pending list).
 
 `make accuracy` ran the loop at tt with the trim at code 8 on commit
 5b22b43: a -6 dBFS tone over 64 + 4096 periods and a DC window at +0.137 V
