@@ -2,7 +2,7 @@ Simulator accuracy
 ==================
 
 Written by scripts/spectra.tcl (``spectra.tcl accuracy``) from ``make accuracy``
-on commit 5b22b43, the loop with the drawn first integrator extracted and
+on commit b65820c, the loop with the drawn first integrator extracted and
 the trim at code 8, and from the model bench's log of the CI run at tt on
 the same circuit. Command: ``signoff sim datasheet/runs.toml accuracy_tone
 accuracy_dc --corner tt --at rtol=1e-3,1e-4 -j 4``.
@@ -20,15 +20,15 @@ place of the stopped one.
 ======  ============  ============  ============
 reltol  SNDR (dB)     H3 (dBc)      wall (min)
 ======  ============  ============  ============
-0.001   65.47         -84.2         110
+0.001   67.11         -81.5         141
 0.0001  not finished  not finished  not finished
 ======  ============  ============  ============
 
 ======  =======  =================  ============  ==========
 reltol  density  corrected density  error (% FS)  wall (min)
 ======  =======  =================  ============  ==========
-0.001   0.1720   0.17243            +0.118        46
-0.0001  0.1700   0.17089            -0.035        57
+0.001   0.1720   0.17243            +0.118        27
+0.0001  0.1720   0.17106            -0.019        85
 ======  =======  =================  ============  ==========
 
 The model with the model bench's parameters at tt, over the same periods,
@@ -38,7 +38,7 @@ noise) and with it:
 =============  =========  ========  ========
 model          SNDR (dB)  H2 (dBc)  H3 (dBc)
 =============  =========  ========  ========
-without noise  70.93      -98.6     -92.6
-with noise     68.66      -93.8     -89.2
+without noise  71.30      -102.6    -93.8
+with noise     69.75      -94.0     -90.1
 =============  =========  ========  ========
 

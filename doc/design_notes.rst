@@ -334,6 +334,12 @@ Datasheet runs and CI
   step from the circuit was stopped before it ended, so the cause is still
   open (pending list). The DC window moved by 0.15 % FS between 1e-3 and
   1e-4, inside every DC row's margin, and the loop benches keep 1e-3.
+- On the present circuit (commit b65820c) the same tone at 1e-3 reads
+  67.11 dB, 4.2 dB under the model without noise (71.30 dB), and the DC
+  window moved by 0.14 % FS between 1e-3 and 1e-4. The tone at 1e-4 stopped
+  at its 180-minute limit after about 2 hours 48 minutes of CPU, and the
+  DC window at 1e-4 outlasted its 60-minute limit; the limits are now 300
+  and 150 minutes. The gap's cause is still open (pending list).
 
 Power-down
 ----------

@@ -509,7 +509,10 @@ every corner are those of the last CI run, given in the README.
      - Transistor spectra at reltol 1e-4 at tt and ff_hot, -6 and -1 dBFS,
        beside the model at the same point: not yet made (about 3.4 hours
        of CPU each; pending list). A tone and a DC window at reltol 1e-3
-       and 1e-4 (doc/accuracy.rst, runs not ended marked there).
+       and 1e-4 (doc/accuracy.rst, runs not ended marked there): the tone
+       at 1e-3 reads 4.2 dB under the model without noise, and the tone at
+       1e-4 that would separate the simulator's step from the circuit did
+       not end.
      - ``make spectra``, ``make accuracy`` (outside CI)
    * - N1
      - One 3-bit code could not bring both integrators within 4 %, because
@@ -520,8 +523,8 @@ every corner are those of the last CI run, given in the README.
        the two errors. C1 stays at its design value (M2), so while the
        second integrator is a schematic the extracted residual misses 4 %
        by the extraction term (a 'tool:' row on the pending list), and the
-       schematic of the first integrator gives 1.36, 2.71 and 1.91 % at tt,
-       ss_cold and ff_hot (trim bench).
+       schematic of the first integrator gives 1.65, 2.67 and 2.13 % at tt,
+       ss_cold and ff_hot (trim bench, CI).
      - ``trim`` bench, residual row
    * - N2
      - A deselected unit parked between the summing node and vcm would

@@ -112,23 +112,26 @@ supply current counts the vrefp
 pin current that is not the DAC's (the common-mode divider in the bias),
 read in the operating point at the start of the loop run, where the DAC
 window is closed. signoff/doorza_int1.toml ends in `SIGNOFF PASS`.
-In the CI run of commit b65820c, whose circuits and benches these sources
-keep, signoff/doorza.toml met every row but the trim residual with the
-first integrator extracted, a project row that stands on the pending list
-with a reason that starts with 'tool:' (the extraction's overlap term,
-design review M2), and caught every planted fault. It ended in
-`SIGNOFF FAIL` on one error: the agree bench at ff_hot passed its 25-minute
-allowance, with simulator-accuracy and DC-transfer runs beside CI, and gave
-no figure. The bench is now allowed 40 minutes (design notes), and its
-ff_hot figure above is from `signoff sim signoff/doorza.toml agree --corner
-ff_hot` on the same sources. The jitter stretch row is printed as unmet and
-gates nothing.
+In the CI run on a clean clone of commit 3b11ab7, whose circuits, benches
+and configurations these sources keep, signoff/doorza.toml ends in
+`SIGNOFF OPEN`: every row is met but the trim residual with the first
+integrator extracted, a project row that stands on the pending list with a
+reason that starts with 'tool:' (the extraction's overlap term, design
+review M2), and all five planted faults are caught. The jitter stretch row
+is printed as unmet and gates nothing. The CI run before it, on commit
+b65820c, gave the same figures but none for the agreement at ff_hot: the
+agree bench passed its 25-minute allowance, with simulator-accuracy and
+DC-transfer runs beside CI, and sign-off counted the row as an error. The
+bench is now allowed 40 minutes (design notes) and took 24 to 25 minutes a
+corner in the green run.
 
-That CI run took 102 minutes on 8 cores against the plan's 30: unit tests
-170 s, `signoff/doorza_int1.toml` 21 s and `signoff/doorza.toml` 5,929 s,
-of which its rows 2,691 s and its five faults 3,238 s (each stage's time as
-make and signoff printed it, with the runs above beside it). The whole-loop
-benches took 16 to 24 minutes a corner under that load, against about 6
+That run took 91 minutes on 8 cores against the plan's 30: unit tests
+174 s, `signoff/doorza_int1.toml` 21 s and `signoff/doorza.toml` 5,274 s,
+of which its rows 2,629 s and its five faults 2,644 s (each stage's time as
+make and signoff printed it; one simulator-accuracy run shared the machine
+at the lowest priority, and a second at normal priority for its first 35
+minutes). The whole-loop benches took 13 to 25 minutes a corner under CI's
+own load (loop 21 to 23 against its allowance of 30), against about 6
 before the capacitor trim, and the wake-up fault runs the power-down bench
 at each corner in turn. The CI time stands on the pending list.
 
@@ -481,7 +484,7 @@ failures all stand on the pending list ends in `SIGNOFF OPEN`.
 | `make sleep-settling` | the summed pin current after a power-up with en low and after en falls, at three corners, written to `doc/sleep.rst` (outside CI, about 7 minutes) |
 | `make plot-loop-gain` | `doc/ota1_loop_gain.png` from the ota1 bench's circuit at tt |
 | `make spectra` | four transistor tones at reltol 1e-4, tt and ff_hot, -6 and -1 dBFS, 64 + 8192 periods (outside CI, about 3.4 hours of CPU each, four side by side); `tclsh scripts/spectra.tcl report` writes `doc/spectra.rst` from them |
-| `make accuracy` | a tone and a DC window at tt at reltol 1e-3 and 1e-4 (outside CI; the tone at 1e-4 takes over 90 minutes of CPU); `tclsh scripts/spectra.tcl accuracy` writes `doc/accuracy.rst` from them |
+| `make accuracy` | a tone and a DC window at tt at reltol 1e-3 and 1e-4 (outside CI; at 1e-4 the tone takes over two hours of CPU and the DC window about an hour); `tclsh scripts/spectra.tcl accuracy` writes `doc/accuracy.rst` from them |
 | `make pending` | prints the pending list |
 
 ## Runs outside CI
@@ -497,25 +500,38 @@ on the present circuit. The model's SNDR has still not been set beside a
 transistor spectrum of this length (pending list).
 
 `make accuracy` ran the loop at tt with the trim at code 8 on commit
-5b22b43: a -6 dBFS tone over 64 + 4096 periods and a DC window at +0.137 V
+b65820c: a -6 dBFS tone over 64 + 4096 periods and a DC window at +0.137 V
 over 50 + 1000 periods, each at reltol 1e-3 and 1e-4. The record,
 `doc/accuracy.rst`, is written by `tclsh scripts/spectra.tcl accuracy`
 from those runs and from the model bench's log of the CI run at tt, which
-it runs again over the same periods, tone and window. The tone at reltol 1e-4
-was stopped after 90 minutes of CPU because it could not end in the time
-left, and the first DC run at 1e-4, started beside a whole CI run, stopped
-at its 60-minute limit and was run again alone. The record marks every run
-that had not ended when it was written.
+it runs again over the same periods, tone and window. The tone at
+reltol 1e-4 stopped at its 180-minute limit after about 2 hours 48
+minutes of CPU, with CI beside it for part of that time. Both DC windows,
+started beside a whole CI run, stopped at their 60-minute limit and were
+run again narrowed to their bench; the one at 1e-4 stopped at that limit
+once more and ended in a third run, alone at its reltol, with a
+150-minute limit.
+The record marks every run that had not ended when it was written.
 
-At reltol 1e-3 the tone reads 65.47 dB SNDR with its second harmonic at
--75.6 dBc, against 70.93 dB and -98.6 dBc for the model without noise over
-the same periods, tone and window (68.66 dB with the model's noise): 5.5 dB
-under the model. Whether the simulator's step accounts for that gap, as the
-design review V8 expects, needs the tone at 1e-4 or the spectra, neither of
-which ended (pending list). The DC window's corrected density reads +0.118 %
-FS off the input at 1e-3 and -0.035 % FS at 1e-4. A shift of 0.15 % FS
-leaves the DC rows (whole percent against 2 %) and the agreement row (1 %
-FS) where they are, so the loop benches keep 1e-3.
+At reltol 1e-3 the tone reads 67.11 dB SNDR with its second and third
+harmonics at -80.4 and -81.5 dBc, against 71.30 dB, -102.6 and -93.8 dBc
+for the model without noise over the same periods, tone and window
+(69.75 dB with the model's noise): 4.2 dB under the model without noise.
+The harmonics together lie some 11 dB under the noise and distortion in
+the band, so the gap is the floor. Whether the simulator's step accounts
+for it, as the design review V8 expects, needs the tone at 1e-4 or the
+spectra, neither of which ended (pending list). The transistors' second
+harmonic stands 22 dB over the model's; its cause (the comparator's
+memory, a resistor's voltage coefficient or the simulator's step) is not
+separated. The DC window's corrected density reads +0.118 % FS off the
+input at 1e-3 and -0.019 % FS at 1e-4. A shift of 0.14 % FS leaves the DC
+rows (whole percent against 2 %) and the agreement row (1 % FS) where they
+are, so the loop benches keep 1e-3.
+
+The same runs with the second DAC coefficient at 2.5 (a commit not kept in
+history) read 65.47 dB for the tone at 1e-3, against 70.93 dB on the model
+without noise, and +0.118 and -0.035 % FS for the DC window at 1e-3 and
+1e-4.
 
 `make tone` ran the whole loop at tt, with the first integrator extracted and
 the other cells as schematics, with a 1 kHz tone at -6 dBFS (0.4 V
