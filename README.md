@@ -146,7 +146,8 @@ the schematic row carries, so the schematic row is the one for the whole
 chain.
 
 The jitter stretch row is unmet at tt and ss_cold (2.13, 1.16 and 0.75 dB
-against 1 dB); it gates nothing. With the second DAC coefficient at 3.33
+against 1 dB; model, CI run); it gates nothing and stands on the pending
+list. With the second DAC coefficient at 3.33
 the quantization floor fell and the noise of 100 ps rms on each window
 edge did not, so the loss grew while the SNDR with jitter rose to 71.01,
 71.12 and 71.03 dB. With the coefficient at 2.5 the same row read 0.64,
@@ -499,8 +500,8 @@ coefficient at 2.5, on commits not kept in history. None has been started
 on the present circuit. The model's SNDR has still not been set beside a
 transistor spectrum of this length (pending list).
 
-`make accuracy` ran the loop at tt with the trim at code 8 on commit
-b65820c: a -6 dBFS tone over 64 + 4096 periods and a DC window at +0.137 V
+`make accuracy` ran the loop at tt, with the first integrator drawn and
+extracted and the trim at code 8, on commit b65820c: a -6 dBFS tone over 64 + 4096 periods and a DC window at +0.137 V
 over 50 + 1000 periods, each at reltol 1e-3 and 1e-4. The record,
 `doc/accuracy.rst`, is written by `tclsh scripts/spectra.tcl accuracy`
 from those runs and from the model bench's log of the CI run at tt, which
