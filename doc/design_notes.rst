@@ -321,10 +321,11 @@ Datasheet runs and CI
   With four simulator-accuracy runs beside that CI run (one of them at
   normal priority) its loop took 21 minutes at each corner and the whole
   bench 24 and 25 minutes at tt and ss_cold; at ff_hot the command was
-  ended at 25 minutes and sign-off counted the row as an error. The bench is now allowed 40 minutes. Run by
-  ``signoff sim signoff/doorza.toml agree --corner ff_hot`` beside the
-  same accuracy runs and a DC transfer run, the bench took 24 minutes and
-  read 0.056 % FS; the CI figures are in the README.
+  ended at 25 minutes and sign-off counted the row as an error. The bench
+  is now allowed 40 minutes. Run by ``signoff sim signoff/doorza.toml
+  agree --corner ff_hot`` beside the same accuracy runs and a DC transfer
+  run, it took 24 minutes and read 0.056 % FS, and in the next CI run (on
+  commit 3b11ab7) it read the same and took 24 to 25 minutes a corner.
 
 - The transistor tone at reltol 1e-3 (``make accuracy``, tt, code 8,
   with the second DAC coefficient at 2.5, on a commit not kept in history)
