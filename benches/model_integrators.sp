@@ -6,6 +6,7 @@ Doorza integrator coefficients and output swing for the model
 * both outputs into their limits through the 100 GOhm servos.
 
 .param ac1=0 cm1=0 ac2=0 cm2=0
+.param ic1=0 icm1=0 ic2=0 icm2=0
 .param window=0
 .include benches/ota_body.sp
 

@@ -71,7 +71,7 @@ set deck [trim_search::at_code $root benches/ota2.sp [file join $folder ota2.sp]
 set text [command_deck::read_file $deck]
 check "deck at a code sets that code" [expr {[llength [regexp -all -inline -line {^\.param trim_code=13$} $text]] == 1}]
 check "deck at a code keeps no design code" [expr {![regexp -line {^\.param trim_code=8$} $text]}]
-check "deck at a code keeps its end-of-range runs" [regexp -line {^alterparam trim_code=15$} $text]
+check "deck at a code keeps its end-of-range runs" [regexp -line {^\s*foreach code 0 15$} $text]
 check "deck at a code refuses a bench with no code" \
     [catch {trim_search::at_code $root benches/decision.sp [file join $folder decision.sp] 3} message] $message
 
