@@ -24,7 +24,7 @@ T {0.8 uA CMFB share, low gm} 2169 -492 0 1 0.2 0.2 {}
 T {8 uA tail} 1711 -132 0 0 0.2 0.2 {}
 T {SECOND STAGE AND COMMON-MODE SENSE} 2400 -700 0 0 0.4 0.4 {}
 T {Miller, 1.27 pF} 2488 -378 0 1 0.2 0.2 {}
-T {12 kOhm, zero to LHP} 2488 -238 0 1 0.2 0.2 {}
+T {25 kOhm, LHP zero near crossover} 2488 -238 0 1 0.2 0.2 {}
 T {10 uA, wide for swing} 2731 -372 0 0 0.2 0.2 {}
 T {10 uA sink} 2731 -132 0 0 0.2 0.2 {}
 T {1 MOhm CM sense, light load} 2965 -165 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ T {100 fF, cancels sense pole} 3165 -165 0 0 0.2 0.2 {}
 T {1 MOhm CM sense, light load} 3405 -165 0 0 0.2 0.2 {}
 T {100 fF, cancels sense pole} 3605 -165 0 0 0.2 0.2 {}
 T {Miller, 1.27 pF} 3788 -418 0 1 0.2 0.2 {}
-T {12 kOhm, zero to LHP} 3788 -332 0 1 0.2 0.2 {}
+T {25 kOhm, LHP zero near crossover} 3788 -332 0 1 0.2 0.2 {}
 T {10 uA, wide for swing} 4031 -422 0 0 0.2 0.2 {}
 T {10 uA sink} 4031 -132 0 0 0.2 0.2 {}
 N 120 -160 170 -160 {}
@@ -378,9 +378,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 -350 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2500 -260 0 0 {name=RZ1
+C {sky130_fd_pr/res_high_po_0p69.sym} 2500 -260 0 0 {name=RZ1
 L=52
-model=res_high_po_1p41
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -400 0 0 {name=M5
@@ -422,9 +422,9 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -240 0 0 {name=CS2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -390 0 0 {name=CC2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3800 -300 0 0 {name=RZ2
+C {sky130_fd_pr/res_high_po_0p69.sym} 3800 -300 0 0 {name=RZ2
 L=52
-model=res_high_po_1p41
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -450 0 0 {name=M6

@@ -323,16 +323,16 @@ from runs outside CI name their make target.
      - schematic
      - CI, ``offset``
    * - first integrator loop unity-gain frequency (MHz)
-     - 4.94
-     - 5.95
-     - 7.36
+     - 7.42
+     - 8.55
+     - 10.23
      - 4 min
      - schematic
      - CI, ``ota1``
    * - first integrator phase margin (deg)
-     - 70.8
-     - 75.5
-     - 81.5
+     - 72.9
+     - 79.4
+     - 86.3
      - 55 min
      - schematic
      - CI, ``ota1``
@@ -344,10 +344,17 @@ from runs outside CI name their make target.
      - schematic
      - CI, ``ota1``
    * - second integrator loop unity-gain frequency (MHz)
-     - 5.16
-     - 6.20
-     - 7.64
+     - 7.97
+     - 9.07
+     - 10.76
      - 4 min
+     - schematic
+     - CI, ``ota2``
+   * - second integrator phase margin (deg)
+     - 69.7
+     - 76.4
+     - 83.5
+     - 55 min
      - schematic
      - CI, ``ota2``
    * - bias current after a supply ramp from 0 V (uA)
@@ -661,16 +668,28 @@ schematic):
      - 69.48
      -
      - model
-   * - first / second OTA common-mode loop phase margin, code 0 (deg)
-     - 65.8 / 65.6
-     - 70.1 / 70.0
-     - 61.8 / 61.3
+   * - first / second integrator phase margin, code 0 (deg)
+     - 82.2 / 78.8
+     - 88.8 / 85.6
+     - 75.5 / 71.8
      - 55 min
      - schematic
    * - the same, code 15 (deg)
-     - 65.6 / 65.2
-     - 69.9 / 69.7
-     - 61.5 / 60.8
+     - 77.3 / 74.5
+     - 84.4 / 81.8
+     - 71.0 / 68.0
+     - 55 min
+     - schematic
+   * - first / second OTA common-mode loop phase margin, code 0 (deg)
+     - 66.9 / 66.8
+     - 71.3 / 71.3
+     - 62.7 / 62.2
+     - 55 min
+     - schematic
+   * - the same, code 15 (deg)
+     - 66.7 / 66.4
+     - 71.1 / 71.0
+     - 62.4 / 61.8
      - 55 min
      - schematic
 
@@ -723,11 +742,9 @@ sources.
 .. image:: model_spectrum.png
 
 The first integrator's loop gain at tt at trim code 8 (``make plot-loop-gain``,
-the ota1 bench's circuit on the schematic). The loop crosses 0 dB at 5.95 MHz
-with a phase margin of 75.5 deg. Near 14 MHz the gain has a notch, where the
-capacitive path past the opened gate cancels the OTA's, and above it the
-measured gain stays near -3 dB with its phase between +40 and 0 deg, far from
--180 deg.
+the ota1 bench's circuit on the schematic), read by double injection at the
+OTA's gates. The loop crosses 0 dB at 8.55 MHz with a phase margin of
+79.4 deg.
 
 .. image:: ota1_loop_gain.png
 

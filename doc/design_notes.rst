@@ -30,6 +30,47 @@ OTA
   the integrators R1 and Rd1 set the input common mode, so they are not
   affected, but any bench that ties the inputs to the outputs needs a nodeset
   near 0.9 V.
+- Both integrators missed 55 deg of phase margin at ff_hot, and the ota1
+  and ota2 benches had read them 15 to 18 deg high. The benches opened each
+  loop with a series voltage source at the OTA's gates and took
+  T = -v(sum)/v(gate) alone, which is exact only where the gate's impedance
+  is far above the summing node's. The input pair (2 x 180 um2) loads the
+  summing node with a gate capacitance of the order of the node's own
+  impedance near crossover, and the voltage-only ratio left that load off
+  the loop. The benches now add a shunt current source into the gate side
+  and combine the two runs by Middlebrook's double injection,
+  T = (Tv Ti - 1) / (Tv + Ti + 2), for the differential and the CMFB loop,
+  at the design code and at codes 0 and 15; a unit test runs the ota1
+  bench's own lines on a known two-pole loop with a gate load, where the
+  voltage-only lines read 101.5 deg against the exact 65.6. Read so
+  (``signoff sim`` of ota1 and ota2 on the schematic, with the 12.25 kOhm
+  nulling resistor, 1.41 x 52 um), the margins were 59.05 / 56.20 deg at tt,
+  65.43 / 62.99 at ss_cold and 53.54 / 50.40 at ff_hot (ota1 / ota2,
+  code 8), and 48.46 deg for ota2 at ff_hot and code 15, where the largest
+  integrating capacitor gives the summing node its largest feedback factor
+  and so the highest crossover. The drawn first integrator, opened at its
+  input pair's gates in a scratch copy of its extracted netlist, read
+  51.58 deg at tt and 46.88 at ff_hot. The nulling resistor had been sized
+  on the voltage-only ratio: its left-half-plane zero,
+  1/(2 pi Cc (RZ - 1/gm5)), lay above 10 MHz with Cc at 1.27 pF, past the
+  crossover. A sweep of the resistor in scratch copies of the
+  OTA netlist (ota2 at ff_hot, code 15) gave 56.95 deg at 1.41 x 70 um,
+  64.28 at 1.41 x 90 um and 67.41 at 1.41 x 120 um, with the crossover
+  rising from 7.9 MHz at 1.41 x 52 um to 12.2 MHz at 1.41 x 120 um as the
+  zero comes down onto it. The resistor
+  is now 0.69 x 52 um of the same poly, 25.0 kOhm at tt (an operating
+  point of the kit device), which brings the zero down to the crossover
+  region and keeps the drawn device's length and so its place in the
+  layout. The DC gain, the CMFB loop's crossover and the
+  Miller capacitors are unchanged. With it the ota benches read 79.43 /
+  76.41 deg at tt, 86.28 / 83.46 at ss_cold and 72.95 / 69.73 at ff_hot
+  (code 8), 68.02 deg lowest over the codes (ota2, ff_hot, code 15), and
+  a loop crossover of 7.42 MHz lowest (ota1, ss_cold); the CMFB margins
+  rose to 61.75 deg lowest. The drawn first integrator, redrawn with the
+  narrower resistor and opened in the same scratch way, reads 71.12,
+  77.37 and 65.30 deg at code 8 and 63.87 deg lowest (ff_hot, code 15).
+  A scratch copy with the Miller capacitors at a quarter, as the planted
+  fault draws them, read 16.09 deg at ff_hot.
 
 Bias and DAC
 ------------

@@ -202,6 +202,12 @@ run on a clean clone. These findings followed.
        density is back within 2 percent of full scale.
      - overload run (``make overload``, recorded in the overload record and
        the datasheet)
+   * - V14
+     - Voltage-only injection left the gate load off; true margins missed 55
+       deg at ff_hot.
+     - high
+     - Double injection; nulling resistor 25 kOhm.
+     - ``ota1``, ``ota2`` rows; known-loop test; ``make crossings``
 
 Review of the plan for the drawn integrator, the model and the decimator
 ------------------------------------------------------------------------

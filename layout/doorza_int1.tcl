@@ -1039,8 +1039,8 @@ proc draw_int1_ota {} {
     # PASSIVES
     # CMFB sense, 8 x 137.875 um a side = 0.35 x 1103
     device ota_sense sky130_fd_pr__res_high_po_0p35 {l 137.875 nx 16 guard 1}
-    # zero nulling, 2 x 26 um = 1.41 x 52
-    device ota_zero sky130_fd_pr__res_high_po_1p41 {l 26 nx 2 guard 1}
+    # zero nulling, 2 x 26 um = 0.69 x 52, about 25 kOhm
+    device ota_zero sky130_fd_pr__res_high_po_0p69 {l 26 nx 2 guard 1}
     # 25 x 25 Miller capacitors, about 1.3 pF
     device ota_miller sky130_fd_pr__cap_mim_m3_1 {w 25 l 25}
     # 7 x 7 sense capacitors, about 0.1 pF
@@ -1282,13 +1282,13 @@ proc draw_int1_ota {} {
     }
 
     # nulling resistors: outer head to the output, inner head to the cap
-    rect metal1 11.4 52.45 14.6 54.555
-    rect metal1 135.4 52.45 138.6 54.555
-    ota_h metal1 81.5 8.0 11.5
+    rect metal1 12.12 52.45 13.88 54.555
+    rect metal1 136.12 52.45 137.88 54.555
+    ota_h metal1 81.5 8.0 12.4
     ota_via 8.0 81.5
-    ota_h metal1 81.5 138.5 142.0
+    ota_h metal1 81.5 137.6 142.0
     ota_via 142.0 81.5
-    foreach {head cap} {13.945 16.5 136.055 133.5} {
+    foreach {head cap} {13.585 16.5 136.415 133.5} {
         ota_via $head 81.5
         ota_h metal2 81.5 $head $cap
         ota_v metal2 $cap 79.75 81.5
@@ -1336,8 +1336,8 @@ proc draw_int1_ota {} {
 
     # sense string ring to the rail, nulling resistor rings onto it
     ota_drop 3.48 36.3
-    rect locali 10.7 50.13 10.87 51.94
-    rect locali 139.13 50.13 139.3 51.94
+    rect locali 11.42 50.13 11.59 51.94
+    rect locali 138.41 50.13 138.58 51.94
 }
 
 # TOP CELL

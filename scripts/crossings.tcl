@@ -10,11 +10,13 @@ set process_crossings {ss_cold_rc_low ff_hot_low_rc_low ff_hot_low_rc_high ff_ho
 
 # CASES
 # bench, corners, figures shown, and the limit of each as {min|max value|""}
+# The OTA benches also run at ff, 1.62 V, 85 C with typical R and C, and
+# print both margins at trim codes 0 and 15.
+set ota_figures {gain_db {min 60} ugb_mhz {min 4} pm_deg {min 55} cm_pm_deg {min 55}
+    pm_code0_deg {min 55} pm_code15_deg {min 55} cm_pm_code0_deg {min 55} cm_pm_code15_deg {min 55}}
 set cases [list \
-    [list ota1 [concat $process_crossings ss_cold_1v5] \
-        {gain_db {min 60} ugb_mhz {min 4} pm_deg {min 55} cm_pm_deg {min 55}}] \
-    [list ota2 [concat $process_crossings ss_cold_1v5] \
-        {gain_db {min 60} ugb_mhz {min 4} pm_deg {min 55} cm_pm_deg {min 55}}] \
+    [list ota1 [concat ff_hot_low $process_crossings ss_cold_1v5] $ota_figures] \
+    [list ota2 [concat ff_hot_low $process_crossings ss_cold_1v5] $ota_figures] \
     [list noise $process_crossings {vn_uvrms {max 60}}] \
     [list startup [concat $process_crossings ss_cold_1v5] {iref_ua {min 1}}] \
     [list decision [concat $process_crossings ff_hot] \
@@ -27,6 +29,7 @@ set cases [list \
 ]
 
 set corner_text {
+    ff_hot_low         "ff, 1.62 V, 85 C, resistors and capacitors typical"
     ss_cold_rc_low     "ss, 1.62 V, -40 C, resistors and capacitors low"
     ff_hot_low_rc_low  "ff, 1.62 V, 85 C, resistors and capacitors low"
     ff_hot_low_rc_high "ff, 1.62 V, 85 C, resistors and capacitors high"

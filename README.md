@@ -60,15 +60,17 @@ simulated:
 | of which vdd (uA) | loop | extracted | 87.5 | 61.5 | 122.6 | |
 | of which vrefp, DAC idle (uA) | loop | extracted | 0.335 | 0.306 | 0.376 | |
 | first OTA gain at 10 Hz with its load (dB) | ota1 | schematic | 72.8 | 72.0 | 71.1 | 60 |
-| first integrator loop UGB (MHz) | ota1 | schematic | 5.95 | 4.94 | 7.36 | 4 |
-| first integrator phase margin (deg) | ota1 | schematic | 75.5 | 81.5 | 70.8 | 55 |
-| first OTA CMFB phase margin (deg) | ota1 | schematic | 65.7 | 70.0 | 61.7 | 55 |
+| first integrator loop UGB (MHz) | ota1 | schematic | 8.55 | 7.42 | 10.23 | 4 |
+| first integrator phase margin (deg) | ota1 | schematic | 79.4 | 86.3 | 72.9 | 55 |
+| first OTA CMFB phase margin (deg) | ota1 | schematic | 66.8 | 71.2 | 62.6 | 55 |
 | second OTA gain at 10 Hz with its load (dB) | ota2 | schematic | 77.4 | 76.5 | 75.5 | 60 |
-| second integrator loop UGB (MHz) | ota2 | schematic | 6.20 | 5.16 | 7.64 | 4 |
-| second integrator phase margin (deg) | ota2 | schematic | 73.4 | 80.1 | 68.2 | 55 |
-| second OTA CMFB phase margin (deg) | ota2 | schematic | 65.4 | 69.9 | 61.1 | 55 |
-| first / second OTA CMFB phase margin at trim code 0 (deg), project row | ota1, ota2 | schematic | 65.8 / 65.6 | 70.1 / 70.0 | 61.8 / 61.3 | 55 |
-| first / second OTA CMFB phase margin at trim code 15 (deg), project row | ota1, ota2 | schematic | 65.6 / 65.2 | 69.9 / 69.7 | 61.5 / 60.8 | 55 |
+| second integrator loop UGB (MHz) | ota2 | schematic | 9.07 | 7.97 | 10.76 | 4 |
+| second integrator phase margin (deg) | ota2 | schematic | 76.4 | 83.5 | 69.7 | 55 |
+| second OTA CMFB phase margin (deg) | ota2 | schematic | 66.6 | 71.2 | 62.0 | 55 |
+| first / second integrator phase margin at trim code 0 (deg), project row | ota1, ota2 | schematic | 82.2 / 78.8 | 88.8 / 85.6 | 75.5 / 71.8 | 55 |
+| first / second integrator phase margin at trim code 15 (deg), project row | ota1, ota2 | schematic | 77.3 / 74.5 | 84.4 / 81.8 | 71.0 / 68.0 | 55 |
+| first / second OTA CMFB phase margin at trim code 0 (deg), project row | ota1, ota2 | schematic | 66.9 / 66.8 | 71.3 / 71.3 | 62.7 / 62.2 | 55 |
+| first / second OTA CMFB phase margin at trim code 15 (deg), project row | ota1, ota2 | schematic | 66.7 / 66.4 | 71.1 / 71.0 | 62.4 / 61.8 | 55 |
 | bias current after a supply ramp from 0 V (uA) | startup | schematic | 4.98 | 3.42 | 7.04 | 1 |
 | input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.4 | 26.4 | 27.5 | 60 |
 | the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 24.0 | 27.7 | 60 |
@@ -93,6 +95,15 @@ simulated:
 | decimator route violations | flow | layout | 0 | | | 0 |
 | decimator setup slack, slow / fast Liberty (ns) | flow | layout | 386.77 / 387.70 | | | 0 |
 | decimator hold slack, slow / fast Liberty (ns) | flow | layout | 0.580 / 0.152 | | | 0 |
+
+The `ota1` and `ota2` benches open each integrator's differential loop and
+its CMFB loop at the OTA's gates, where the input pair's gate capacitance
+loads the summing node, and read the return ratio by Middlebrook's double
+injection, T = (Tv Ti - 1) / (Tv + Ti + 2), from one run with a series
+voltage source and one with a shunt current source; `tests/test_ota_loop.tcl`
+checks those lines on a known loop with a gate load. Both loops are read at
+the design code and at trim codes 0 and 15, and `make crossings` reads them
+at ff, 1.62 V and 85 C too (doc/crossings.rst).
 
 The power-down rows are the project's own. The off current is read at
 rest by the `sleep` bench, 1 ms after a power-up from 0 V with en low, and
@@ -332,10 +343,10 @@ g to 1. R2 is now equal to Rd2, which puts the coefficient at 3.33 against
 x1, where the peak is flat over the trimmed g (design notes, Capacitor
 trim). At code 8 the lowest SNDR from -6 to -1 dBFS is 69.52, 68.99 and
 69.48 dB, so with this coefficient ff_hot no longer needs the trim for
-66 dB (63.80 dB at code 8 with the coefficient at 2.5). The common-mode
-loops' phase margins at codes 0 and 15 are in the results table; at
-ff_hot they stay near 61 degrees, under the design goal of 66 degrees
-(pending list).
+66 dB (63.80 dB at code 8 with the coefficient at 2.5). Both loops' phase
+margins at codes 0 and 15 are in the results table; at ff_hot the
+common-mode loops stay near 62 degrees, under the design goal of 66
+degrees (pending list).
 
 ## Drawn first integrator
 
