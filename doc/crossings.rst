@@ -8,6 +8,7 @@ specification gives it a limit. The offset bench is not run here, because
 its row is a mismatch run at the typical corner. The 1.5 V corner lies below
 the supply range and checks the OTA's headroom margin.
 
+- ff_hot_low: ff, 1.62 V, 85 C, resistors and capacitors typical
 - ss_cold_rc_low: ss, 1.62 V, -40 C, resistors and capacitors low
 - ff_hot_low_rc_low: ff, 1.62 V, 85 C, resistors and capacitors low
 - ff_hot_low_rc_high: ff, 1.62 V, 85 C, resistors and capacitors high
@@ -20,34 +21,36 @@ the supply range and checks the OTA's headroom margin.
 ota1
 ----
 
-Command: ``signoff sim crossings/crossings.toml ota1 --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high,ss_cold_1v5`` (exit status 0)
+Command: ``signoff sim crossings/crossings.toml ota1 --corner ff_hot_low,ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high,ss_cold_1v5`` (exit status 0)
 
-- ss_cold_rc_low: gain_db = 72.16 (met), ugb_mhz = 8.5944 (met), pm_deg = 90.108 (met), cm_pm_deg = 66.548 (met)
-- ff_hot_low_rc_low: gain_db = 70.017 (met), ugb_mhz = 7.8662 (met), pm_deg = 85.499 (met), cm_pm_deg = 63.154 (met)
-- ff_hot_low_rc_high: gain_db = 69.84 (met), ugb_mhz = 4.9356 (met), pm_deg = 89.428 (met), cm_pm_deg = 67.52 (met)
-- ff_hot_rc_high: gain_db = 70.256 (met), ugb_mhz = 5.157 (met), pm_deg = 90.639 (met), cm_pm_deg = 67.079 (met)
-- ss_cold_1v5: gain_db = 71.012 (met), ugb_mhz = 5.228 (met), pm_deg = 92.926 (met), cm_pm_deg = 70.751 (met)
+- ff_hot_low: gain_db = 70.551 (met), ugb_mhz = 7.919 (met), pm_deg = 78.517 (met), cm_pm_deg = 65.792 (met), pm_code0_deg = 81.422 (met), pm_code15_deg = 76.319 (met), cm_pm_code0_deg = 65.89 (met), cm_pm_code15_deg = 65.633 (met)
+- ss_cold_rc_low: gain_db = 72.656 (met), ugb_mhz = 10.869 (met), pm_deg = 76.602 (met), cm_pm_deg = 66.768 (met), pm_code0_deg = 79.152 (met), pm_code15_deg = 74.777 (met), cm_pm_code0_deg = 66.834 (met), cm_pm_code15_deg = 66.647 (met)
+- ff_hot_low_rc_low: gain_db = 70.515 (met), ugb_mhz = 9.7092 (met), pm_deg = 73.201 (met), cm_pm_deg = 63.158 (met), pm_code0_deg = 76.085 (met), pm_code15_deg = 71.041 (met), cm_pm_code0_deg = 63.239 (met), cm_pm_code15_deg = 63 (met)
+- ff_hot_low_rc_high: gain_db = 70.411 (met), ugb_mhz = 6.6589 (met), pm_deg = 83.123 (met), cm_pm_deg = 68.072 (met), pm_code0_deg = 86.026 (met), pm_code15_deg = 80.922 (met), cm_pm_code0_deg = 68.175 (met), cm_pm_code15_deg = 67.917 (met)
+- ff_hot_rc_high: gain_db = 70.842 (met), ugb_mhz = 7.1037 (met), pm_deg = 82.59 (met), cm_pm_deg = 67.612 (met), pm_code0_deg = 85.177 (met), pm_code15_deg = 80.545 (met), cm_pm_code0_deg = 67.749 (met), cm_pm_code15_deg = 67.422 (met)
+- ss_cold_1v5: gain_db = 71.554 (met), ugb_mhz = 7.0281 (met), pm_deg = 87.126 (met), cm_pm_deg = 71.494 (met), pm_code0_deg = 88.808 (met), pm_code15_deg = 85.619 (met), cm_pm_code0_deg = 71.497 (met), cm_pm_code15_deg = 71.444 (met)
 
 ota2
 ----
 
-Command: ``signoff sim crossings/crossings.toml ota2 --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high,ss_cold_1v5`` (exit status 0)
+Command: ``signoff sim crossings/crossings.toml ota2 --corner ff_hot_low,ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high,ss_cold_1v5`` (exit status 0)
 
-- ss_cold_rc_low: gain_db = 76.88 (met), ugb_mhz = 9.0293 (met), pm_deg = 89.599 (met), cm_pm_deg = 66.692 (met)
-- ff_hot_low_rc_low: gain_db = 74.849 (met), ugb_mhz = 8.2828 (met), pm_deg = 84.463 (met), cm_pm_deg = 62.824 (met)
-- ff_hot_low_rc_high: gain_db = 75.127 (met), ugb_mhz = 5.2108 (met), pm_deg = 89.019 (met), cm_pm_deg = 67.167 (met)
-- ff_hot_rc_high: gain_db = 75.662 (met), ugb_mhz = 5.4353 (met), pm_deg = 90.399 (met), cm_pm_deg = 66.602 (met)
-- ss_cold_1v5: gain_db = 75.99 (met), ugb_mhz = 5.5054 (met), pm_deg = 92.807 (met), cm_pm_deg = 70.772 (met)
+- ff_hot_low: gain_db = 75.069 (met), ugb_mhz = 8.4132 (met), pm_deg = 75.316 (met), cm_pm_deg = 65.354 (met), pm_code0_deg = 77.809 (met), pm_code15_deg = 73.351 (met), cm_pm_code0_deg = 65.567 (met), cm_pm_code15_deg = 65.126 (met)
+- ss_cold_rc_low: gain_db = 76.881 (met), ugb_mhz = 11.541 (met), pm_deg = 73.64 (met), cm_pm_deg = 66.816 (met), pm_code0_deg = 75.843 (met), pm_code15_deg = 72.057 (met), cm_pm_code0_deg = 66.974 (met), cm_pm_code15_deg = 66.643 (met)
+- ff_hot_low_rc_low: gain_db = 74.849 (met), ugb_mhz = 10.248 (met), pm_deg = 69.917 (met), cm_pm_deg = 62.735 (met), pm_code0_deg = 72.38 (met), pm_code15_deg = 67.999 (met), cm_pm_code0_deg = 62.937 (met), cm_pm_code15_deg = 62.507 (met)
+- ff_hot_low_rc_high: gain_db = 75.13 (met), ugb_mhz = 7.1259 (met), pm_deg = 79.972 (met), cm_pm_deg = 67.663 (met), pm_code0_deg = 82.464 (met), pm_code15_deg = 78 (met), cm_pm_code0_deg = 67.877 (met), cm_pm_code15_deg = 67.442 (met)
+- ff_hot_rc_high: gain_db = 75.663 (met), ugb_mhz = 7.577 (met), pm_deg = 79.415 (met), cm_pm_deg = 67.101 (met), pm_code0_deg = 81.462 (met), pm_code15_deg = 77.675 (met), cm_pm_code0_deg = 67.346 (met), cm_pm_code15_deg = 66.847 (met)
+- ss_cold_1v5: gain_db = 75.99 (met), ugb_mhz = 7.5659 (met), pm_deg = 84.364 (met), cm_pm_deg = 71.447 (met), pm_code0_deg = 85.718 (met), pm_code15_deg = 83.098 (met), cm_pm_code0_deg = 71.538 (met), cm_pm_code15_deg = 71.347 (met)
 
 noise
 -----
 
 Command: ``signoff sim crossings/crossings.toml noise --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high`` (exit status 0)
 
-- ss_cold_rc_low: vn_uvrms = 36.253 (met)
-- ff_hot_low_rc_low: vn_uvrms = 29.229 (met)
-- ff_hot_low_rc_high: vn_uvrms = 31.011 (met)
-- ff_hot_rc_high: vn_uvrms = 30.331 (met)
+- ss_cold_rc_low: vn_uvrms = 29.095 (met)
+- ff_hot_low_rc_low: vn_uvrms = 27.837 (met)
+- ff_hot_low_rc_high: vn_uvrms = 30.308 (met)
+- ff_hot_rc_high: vn_uvrms = 30.117 (met)
 
 startup
 -------
@@ -76,25 +79,25 @@ loop
 
 Command: ``signoff sim crossings/crossings.toml loop --corner ss_cold_rc_low,ff_hot_low_rc_low,ff_hot_low_rc_high,ff_hot_rc_high`` (exit status 0)
 
-- ss_cold_rc_low: error_pct = 0 (met), eld_ns = 8.355 (met), idd_ua = 91.4, head_mv = 1.032, v1_peak_v = 0.398, v2_peak_v = 0.305
-- ff_hot_low_rc_low: error_pct = 0 (met), eld_ns = 6.673 (met), idd_ua = 118.74, head_mv = 2.43, v1_peak_v = 0.388, v2_peak_v = 0.29
-- ff_hot_low_rc_high: error_pct = 0 (met), eld_ns = 8.854 (met), idd_ua = 82.04, head_mv = 0.432, v1_peak_v = 0.226, v2_peak_v = 0.1
-- ff_hot_rc_high: error_pct = 1 (met), eld_ns = 7.749 (met), idd_ua = 87.57, head_mv = 1.233, v1_peak_v = 0.235, v2_peak_v = 0.116
+- ss_cold_rc_low: error_pct = 0 (met), eld_ns = 8.322 (met), idd_ua = 89.38, head_mv = 0.747, v1_peak_v = 0.413, v2_peak_v = 0.245
+- ff_hot_low_rc_low: error_pct = 0 (met), eld_ns = 6.646 (met), idd_ua = 116.89, head_mv = 0.729, v1_peak_v = 0.334, v2_peak_v = 0.153
+- ff_hot_low_rc_high: error_pct = 0 (met), eld_ns = 8.923 (met), idd_ua = 80.65, head_mv = 0.682, v1_peak_v = 0.248, v2_peak_v = 0.089
+- ff_hot_rc_high: error_pct = 1 (met), eld_ns = 7.735 (met), idd_ua = 86.17, head_mv = 1.241, v1_peak_v = 0.255, v2_peak_v = 0.1
 
 loop_ref1k
 ----------
 
 Command: ``signoff sim crossings/crossings.toml loop_ref1k --corner tt,ss_cold`` (exit status 0)
 
-- tt: error_pct = 1 (met), eld_ns = 7.223 (met), vrefp_other_ua = 1.986
-- ss_cold: error_pct = 1 (met), eld_ns = 11.001 (met), vrefp_other_ua = 1.816
+- tt: error_pct = 0 (met), eld_ns = 7.188 (met), vrefp_other_ua = 0.335
+- ss_cold: error_pct = 1 (met), eld_ns = 11.327 (met), vrefp_other_ua = 0.306
 
 startup_cases
 -------------
 
 Command: ``signoff sim crossings/crossings.toml startup_cases --corner ss_cold,ff_hot`` (exit status 0)
 
-- ss_cold: iref_fast_ua = 3.4174 (met), iref_slow_ua = 3.4174 (met), iref_dip_low_ua = 0.045008, iref_dip_ua = 3.4174 (met)
+- ss_cold: iref_fast_ua = 3.4174 (met), iref_slow_ua = 3.4174 (met), iref_dip_low_ua = 0.045009, iref_dip_ua = 3.4174 (met)
 - ff_hot: iref_fast_ua = 7.0392 (met), iref_slow_ua = 7.0392 (met), iref_dip_low_ua = 1.3284, iref_dip_ua = 7.0392 (met)
 
 Runs with a failure or a missed figure: 0

@@ -70,7 +70,10 @@ OTA
   narrower resistor and opened in the same scratch way, reads 71.12,
   77.37 and 65.30 deg at code 8 and 63.87 deg lowest (ff_hot, code 15).
   A scratch copy with the Miller capacitors at a quarter, as the planted
-  fault draws them, read 16.09 deg at ff_hot.
+  fault draws them, read 16.09 deg at ff_hot. ``make crossings`` reads
+  67.999 deg lowest (ota2, ff at 1.62 V and 85 C with R and C low,
+  code 15), and 73.35 deg at ff, 1.62 V and 85 C with typical R and C
+  (ota2, code 15).
 
 Bias and DAC
 ------------

@@ -411,12 +411,14 @@ Each block's shortest bench was run once at the crossings of the
 specification's ranges by `make crossings`, on the schematic: ss at -40 C and
 1.62 V with resistors and capacitors low, ff at 85 C and 1.62 V with them low
 and high, ff at 85 C and 1.98 V with them high, and ss at -40 C and 1.5 V for
-headroom; the loop at tt and ss_cold with 1 kOhm on each reference pin;
+headroom, with the OTA benches at ff, 85 C and 1.62 V with typical R and C
+as well; the loop at tt and ss_cold with 1 kOhm on each reference pin;
 start-up from supply ramps of 1 us and 1 ms and after a dip to 0.6 V for
 10 us at ss_cold and ff_hot; and the comparator's decision time at 1 mV and
-0.1 mV against Td at ff_hot. The record was renewed on commit f9ca3bc,
-after the power-mode work, and not run again after the capacitor trim and
-the change of R2. Every figure with a limit was met. The decision
+0.1 mV against Td at ff_hot. The record was made on the circuit of commit
+82f2895, with the nulling resistors at 25 kOhm. Every figure with a limit
+was met; the integrators' lowest phase margin there is 67.999 deg (ota2,
+ff at 1.62 V with R and C low, code 15). The decision
 bench itself was mended first, because the enable flip-flop now gates the
 first clock edges (design notes, Benches). `doc/crossings.rst` holds every
 figure with the command that made it.
