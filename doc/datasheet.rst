@@ -71,8 +71,10 @@ Pins
      - out
      - NRZ bit, 1 for a positive input. The bit decided at a rising clock
        edge appears a few ns after the window closes (about Td after the
-       falling edge) and is stable across the next rising edge, where the
-       decimator takes it. 0 while the macro sleeps
+       falling edge) and is valid across the next rising edge, where the
+       decimator takes it. With mismatch the retiming latch can also
+       change state as the window opens, so dout is to be sampled at the
+       rising edge. 0 while the macro sleeps
    * - vdd, vss
      - doorza_modulator
      - supply
@@ -188,37 +190,37 @@ from runs outside CI name their make target.
      - Source
      - Run
    * - peak SNDR in the 16 kHz band, 968.75 Hz tone, 2^16 periods (dB)
-     - 71.77
-     - 73.15
-     - 73.15
+     - 71.61
+     - 72.80
+     - 72.80
      - 66 min
      - model
      - CI, ``model``
    * - input amplitude at that peak (dBFS)
-     - -1.5
-     - -1.5
-     - -1.5
+     - -4.0
+     - -3.0
+     - -3.0
      -
      - model
      - CI, ``model``
    * - SNDR loss with 100 ps rms on each window edge (dB)
-     - 0.75
-     - 2.13
-     - 2.13
+     - 0.22
+     - 1.49
+     - 1.49
      - 1 max, stretch, unmet
      - model
      - CI, ``model``
    * - SNDR loss with the DAC's edge asymmetry doubled (dB)
-     - -0.07
-     - 0.95
-     - 0.95
+     - -0.84
+     - 0.50
+     - 0.50
      - 1 max, stretch
      - model
      - CI, ``model``
    * - model against transistors, corrected density at +-0.4 V (% FS)
-     - 0.045
-     - 0.045
-     - 0.116
+     - 0.057
+     - 0.057
+     - 0.096
      - 1 max
      - model and extracted
      - CI, ``agree``
@@ -230,7 +232,7 @@ from runs outside CI name their make target.
      - extracted
      - CI, ``loop``
    * - DC error at +-0.4 V with a 49.5 % clock duty (% FS)
-     - 1
+     - 0
      - 1
      - 1
      - 2 max
@@ -258,9 +260,9 @@ from runs outside CI name their make target.
      - extracted
      - ``make dc-transfer``
    * - DC gain error, same inputs and fit (%)
-     - +0.319
-     - +0.624
-     - +0.624
+     - +0.333
+     - +0.596
+     - +0.596
      -
      - model
      - CI, ``model``
@@ -273,9 +275,9 @@ from runs outside CI name their make target.
      - extracted
      - ``make overload``
    * - excess loop delay, clock edge to DAC current, worst cycle (ns)
-     - 5.59
-     - 7.35
-     - 11.58
+     - 5.56
+     - 7.31
+     - 11.36
      - 24 max
      - extracted
      - CI, ``loop``
@@ -288,7 +290,7 @@ from runs outside CI name their make target.
      - CI, ``loop``
    * - reference current into vrefp, mean at +-0.4 V (uA)
      - 2.67
-     - 3.01
+     - 3.02
      - 3.23
      -
      - extracted
@@ -318,7 +320,7 @@ from runs outside CI name their make target.
        tt only in CI
      -
      -
-     - 6.71
+     - 6.75
      -
      - schematic
      - CI, ``offset``
@@ -386,16 +388,16 @@ from runs outside CI name their make target.
      - layout
      - CI, ``flow``
    * - decimator worst setup slack, slow and fast Liberty, 5 % derate (ns)
-     - 386.77
+     - 209.20
      -
-     - 387.70
+     - 212.03
      - 0 min
      - layout
      - CI, ``flow``
    * - decimator worst hold slack, slow and fast Liberty, 5 % derate (ns)
-     - 0.152
+     - 0.182
      -
-     - 0.580
+     - 0.668
      - 0 min
      - layout
      - CI, ``flow``
@@ -404,19 +406,19 @@ Notes on the table:
 
 - The peak SNDR is the largest SNDR of a sweep from -12 to -1 dBFS, at
   trim code 8. At ff_hot at code 8, where the model bench fits g1 and g2 at
-  1.16 and 1.23, the lowest SNDR from -6 to -1 dBFS is 69.48 dB, and
-  68.99 dB at ss_cold, where they are 0.74 and 0.78: with the second DAC
+  1.16 and 1.23, the lowest SNDR from -6 to -1 dBFS is 69.45 dB, and
+  68.46 dB at ss_cold, where they are 0.74 and 0.78: with the second DAC
   coefficient at 3.33 the whole R C spread holds 66 dB up to -1 dBFS at
-  code 8 (Capacitor trim). The jitter stretch row is unmet at tt and
-  ss_cold: the quantization floor fell with that coefficient and the
+  code 8 (Capacitor trim). The jitter stretch row is unmet at tt: the
+  quantization floor fell with that coefficient and the
   jitter's noise did not (0.20 to 0.64 dB with the coefficient at 2.5). An
   asymmetry loss below zero means no loss that the SNDR's spread of about
   a decibel from one amplitude to the next can show.
 - At +-0.4 V the loop settles into a periodic pattern and the DC row reads
   exactly 0. The DC transfer run shows the gain error that the row cannot
   see: +0.60 % at tt and +0.54 % at ss_cold on the transistors (``make
-  dc-transfer`` on commit b65820c), against +0.62 % and +0.32 % on the
-  model (CI). The DAC's heads swing 0.798 V rather
+  dc-transfer`` on commit b65820c, before the nulling resistors went to
+  25 kOhm), against +0.60 % and +0.36 % on the model (CI). The DAC's heads swing 0.798 V rather
   than 0.8 V and the pulse is a little shorter than half a period (the
   model bench's ``dac1_one_v`` and its edge figures).
 - The DC transfer run corrects each density by the first integrator's change
@@ -442,8 +444,10 @@ Notes on the table:
   resistance and not repeated since, gave 6.52 mV at ss_cold and 5.94 mV at
   ff_hot.
 - The decimator's slow Liberty is ss_n40C_1v60 and its fast Liberty
-  ff_n40C_1v95, with maximum and minimum RC. It is clocked at 2.048 MHz, so
-  its setup slack is nearly the whole period.
+  ff_n40C_1v95, with maximum and minimum RC. It is clocked at 2.048 MHz.
+  bit_in is constrained to arrive 275 ns after the rising edge, half a
+  period plus Td and a margin, because dout changes about Td after the
+  falling edge; the worst setup slack is 209.20 ns at the slow Liberty.
 
 Power-down and supply sequencing
 --------------------------------
@@ -468,7 +472,7 @@ fires whenever en is high and the core carries no current.
      - Limit
      - Run
    * - off current, vdd + vrefp + vrefn, at rest 1 ms after a power-up
-       with en low, clock running (uA)
+       from 0 V in one step with en low, clock running (uA)
      - 0.0079
      - 0.0026
      - 0.261
@@ -554,9 +558,12 @@ fires whenever en is high and the core carries no current.
 Notes on power-down:
 
 - The sleeping macro settles on leakage over about a millisecond, as the
-  unbiased OTA outputs drift, so the off current is read at rest. At tt and
-  ss_cold the current still falls at 1 ms, so those figures are high, never
-  low. The settling record is ``doc/sleep.rst``.
+  unbiased OTA outputs drift, so the off current is read at rest. The
+  figures hold for a power-up in one step, as the ``sleep`` bench makes
+  it: the rest that the macro reaches depends on how the supply came up,
+  and another start (a slower vdd ramp, for example) can rest with other
+  nodes at vdd and draw more. At tt and ss_cold the current still falls
+  at 1 ms. The settling record is ``doc/sleep.rst``.
 - A stopped clock loses the integrators' state in either phase. With the
   clock stopped high the window stays open and the DAC drives both
   integrators to their rails; with it stopped low the input does. After
@@ -615,9 +622,9 @@ schematic):
      -
      - extracted
    * - residual, larger of abs(g1 - 1) and abs(g2 - 1) (%)
-     - 5.21
-     - 4.29
-     - 4.26
+     - 5.20
+     - 4.31
+     - 4.27
      - 4 max, unmet
      - extracted
    * - code chosen, first integrator from its schematic
@@ -627,45 +634,45 @@ schematic):
      -
      - schematic
    * - residual at that code (%)
-     - 1.65
-     - 2.67
-     - 2.13
+     - 1.63
+     - 2.69
+     - 2.12
      - 4 max
      - schematic
    * - first / second integrator loop bandwidth at the extracted code (MHz)
-     - 5.99 / 6.25
-     - 5.04 / 5.28
-     - 7.18 / 7.44
+     - 8.67 / 9.21
+     - 7.67 / 8.28
+     - 9.73 / 10.17
      - 4 min
      - schematic
    * - g1 / g2 fitted by the model bench at code 8
-     - 0.918 / 0.960
-     - 0.744 / 0.776
-     - 1.160 / 1.229
+     - 0.915 / 0.962
+     - 0.744 / 0.777
+     - 1.162 / 1.229
      -
      - model
    * - g1 / g2 fitted by the model bench at its chosen code
-     - 0.978 / 1.027
-     - 0.953 / 1.006
-     - 0.954 / 1.005
+     - 0.976 / 1.028
+     - 0.954 / 1.007
+     - 0.956 / 1.005
      -
      - model
    * - trimmed peak SNDR (dB)
-     - 72.47
-     - 72.47
-     - 72.69
+     - 71.87
+     - 72.59
+     - 73.11
      - 70 min
      - model
    * - trimmed lowest SNDR, -6 to -1 dBFS (dB)
-     - 69.85
-     - 69.86
-     - 69.25
+     - 68.88
+     - 70.27
+     - 69.46
      - 66 min
      - model
    * - lowest SNDR, -6 to -1 dBFS, code 8 (dB)
-     - 69.52
-     - 68.99
-     - 69.48
+     - 68.46
+     - 68.46
+     - 69.45
      -
      - model
    * - first / second integrator phase margin, code 0 (deg)
@@ -706,8 +713,9 @@ degrees, which is not a limit.
 The trimmed model's SNDR is given in the electrical table and drawn dashed
 in the model curve below. The second DAC coefficient is 3.33 against x1
 (R2 equal to Rd2), where the peak SNDR of this loop is flat over the
-trimmed g1 of 0.95 to 1.05: the trim holds the peak near 72.5 dB at every
-corner, and the lowest SNDR from -6 to -1 dBFS near 69.5 dB. With the
+trimmed g1 of 0.95 to 1.05: the trim holds the peak between 71.9 and
+73.1 dB at every corner, and the lowest SNDR from -6 to -1 dBFS between
+68.9 and 70.3 dB. With the
 coefficient at 2.5 the best g was near 0.85, and the trimmed peak read
 69.64 and 69.82 dB at tt and ss_cold (design notes, Capacitor trim).
 
@@ -732,7 +740,7 @@ Curves
 ------
 
 The model's SNDR against input amplitude at each corner and its spectrum at
-the peak amplitude at ff_hot, the worst corner at code 8, were drawn by
+the peak amplitude at ss_cold, the worst corner at code 8, were drawn by
 ``tclsh scripts/plot_model.tcl -analyse-only`` (the drawing step of
 ``make model-plot``) from the model bench's records of the CI run on these
 sources.

@@ -324,6 +324,13 @@ Model
 Datasheet runs and CI
 ---------------------
 
+- The decimator's constraints timed bit_in as if dout settled within Td of
+  the rising edge (10 ns of maximum input delay), while dout changes about
+  Td after the falling edge, so the setup slack (386.77 ns at the slow
+  Liberty) overstated the interface's margin by about half a period. The
+  maximum input delay is now 275 ns, half the period plus Td and a margin
+  over the latest change in the project's whole-loop runs (254.99 ns after
+  the rising edge), and the flow reads 209.20 ns of setup slack.
 - The overload recovery was first counted with 16- and 32-cycle windows,
   which never stay within 2 % FS of 0.5: the recovered loop moves between
   patterns one bit apart, and one bit is 6.25 % FS of 32 cycles. The count

@@ -303,9 +303,11 @@ transistor spectra) follow in the next section.
      - medium
      - The delay line has its own RC-filtered supply (623 Ohm and about
        3.1 pF) and its own clock buffer. dout is retimed by an SR latch that
-       is open only from the window's close to the next rising edge, so it
-       switches after the heads are off and holds across the rising edge
-       (see V11).
+       is open only from the window's close to the next rising edge, which
+       normally keeps dout's driver still while the heads are on and holds
+       dout across the rising edge (see V11); a whole-loop run outside the
+       project's benches, with one mismatch sample of the kit's models,
+       showed the latch changing state as the window opened.
      - ``modes_bounce`` run, 1 nH and 0.5 Ohm in vdd and vss and 0.5 pF on
        dout (``make modes``, doc/modes.rst)
    * - V10

@@ -46,10 +46,11 @@ ff_hot   en falls          1.451      0.4           0.9                    0.259
 - ss_cold: ss, 1.62 V, -40 C, resistors and capacitors high
 - ff_hot: ff, 1.98 V, 85 C, resistors and capacitors low
 
-At tt and ss_cold the current still falls at 1 ms, so the rest figures there
-are high, never low. The two cases need not come to the same rest, because
-the latches and the unbiased nodes can settle into different states. The
-CI bench reads the power-up case.
+At tt and ss_cold the current still falls at 1 ms. Each rest figure holds for
+its own start: the two cases need not come to the same rest, because the
+latches and the unbiased nodes can settle into different states, and a
+power-up with a slower vdd ramp can come to another rest again. The CI bench
+reads the power-up in one step.
 
 Commands
 --------

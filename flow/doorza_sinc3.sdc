@@ -17,10 +17,17 @@ set_load 0.010 $outputs
 
 # PORT BUDGETS
 # Delays count from the mean clock arrival at the registers, so they follow
-# the built tree. The bit settles within Td (about 6 ns) of the rising edge.
+# the built tree. bit_in is the modulator's dout, which changes about Td
+# after the falling edge, half a period after the rising edge at which its
+# bit was decided: 244.65 to 254.99 ns after the rising edge in the
+# project's whole-loop runs (the loop and loop_duty benches at three
+# corners, and the crossing runs). Its maximum input delay is half the
+# period (244.14 ns) plus Td and a margin, 275 ns. rst_n
+# keeps a budget of 10 ns. A minimum of 0 is conservative for hold.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 10.0 $inputs
+set_input_delay {*}$outside -max 275.0 [get_ports bit_in]
+set_input_delay {*}$outside -max 10.0 [get_ports rst_n]
 set_input_delay {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max 100.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs

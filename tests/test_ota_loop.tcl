@@ -1,9 +1,7 @@
-# The ota1 bench's measurement lines, run on a loop of known return ratio
-# (tests/cases/ota_known_loop.sp) in place of the integrators, must read
-# that loop's exact crossover and phase margin at the design code and at
-# codes 0 and 15, and the common-mode loop's margin. The voltage-only
-# ratio of the same loop is worked out too, to show that the case tells the
-# two apart: the gate load takes more than 5 deg off its margin.
+# OTA BENCH ON A KNOWN LOOP
+# The ota1 bench's own lines must read the exact margins of
+# tests/cases/ota_known_loop.sp, where the voltage-only ratio reads more
+# than 5 deg high.
 
 namespace eval known_loop {
     # the values of tests/cases/ota_known_loop.sp

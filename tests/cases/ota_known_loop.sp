@@ -1,13 +1,7 @@
-* A loop of known return ratio in place of the integrators, with the node
-* and source names of the ota benches, so that their measurement lines run
-* unchanged. The differential loop is an ideal two-pole amplifier whose
-* output drives each summing node through the feedback capacitor cf; each
-* summing node has rs and cs to ground, and each gate a load cg comparable
-* to cf, as the input pair loads the summing node. The feedback capacitor
-* follows trim_code as the integrating capacitor does. The common-mode loop
-* is a two-pole path whose second pole is the sense resistor rcs against
-* the sense capacitor ccs and the gate load ccg. tests/test_ota_loop.tcl
-* holds the same values and works out each margin exactly.
+* Known loops with the node and source names of the ota benches, so that
+* their measurement lines run unchanged. Each gate carries a load cg of the
+* order of the feedback capacitor, as the input pair loads the summing node.
+* tests/test_ota_loop.tcl holds the same values.
 
 .param trim_code=8
 .param a0=1000 f1=10k f2=5meg cf=1p cs=0.2p cg=1p rs=100k

@@ -54,8 +54,8 @@ simulated:
 | figure | bench | source | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | DC error at +-0.4 V, 200 cycles (% FS) | loop | extracted | 0 | 0 | 1 | 2 |
-| DC error at 49.5 % clock duty (% FS) | loop_duty | extracted | 1 | 1 | 1 | 2 |
-| excess loop delay, worst cycle (ns) | loop | extracted | 7.35 | 11.58 | 5.59 | 24 |
+| DC error at 49.5 % clock duty (% FS) | loop_duty | extracted | 1 | 1 | 0 | 2 |
+| excess loop delay, worst cycle (ns) | loop | extracted | 7.31 | 11.36 | 5.56 | 24 |
 | supply current, DAC reference current excluded (uA) | loop | extracted | 87.9 | 61.8 | 123.0 | 160 at tt |
 | of which vdd (uA) | loop | extracted | 87.5 | 61.5 | 122.6 | |
 | of which vrefp, DAC idle (uA) | loop | extracted | 0.335 | 0.306 | 0.376 | |
@@ -74,27 +74,27 @@ simulated:
 | bias current after a supply ramp from 0 V (uA) | startup | schematic | 4.98 | 3.42 | 7.04 | 1 |
 | input-referred noise, 20 Hz to 16 kHz, .noise estimate (uVrms) | noise | schematic | 25.4 | 26.4 | 27.5 | 60 |
 | the same, drawn cell alone with a 3.4 uA bench bias (uVrms) | noise | cell, extracted | 25.9 | 24.0 | 27.7 | 60 |
-| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.71 | | | 12 |
+| input offset, mean +- 3 sigma of 30 mismatch samples, larger side (mV) | offset | schematic | 6.75 | | | 12 |
 | area of the drawn first integrator (um2) | lvs | cell, extracted | 71,299 | | | budget 100,000 |
-| peak SNDR in the 16 kHz band, code 8 (dB) | model | model | 73.15 | 72.27 | 71.77 | 66 |
-| SNDR loss with 100 ps rms jitter (dB), stretch, unmet | model | model | 2.13 | 1.16 | 0.75 | 1 |
-| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | 0.95 | 0.17 | -0.07 | 1 |
-| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.045 | 0.116 | 0.056 | 1 |
-| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.624 | 0.319 | 0.331 | |
-| off current at rest, vdd + vrefp + vrefn, en low (uA), project row | sleep | extracted | 0.0079 | 0.0028 | 0.261 | 1 |
+| peak SNDR in the 16 kHz band, code 8 (dB) | model | model | 72.80 | 71.61 | 72.05 | 66 |
+| SNDR loss with 100 ps rms jitter (dB), stretch, unmet | model | model | 1.49 | 0.22 | 0.56 | 1 |
+| SNDR loss with the DAC's edge asymmetry doubled (dB), stretch | model | model | 0.50 | -0.84 | 0.34 | 1 |
+| model against transistors, corrected density at +-0.4 V (% FS) | agree | model, extracted | 0.057 | 0.096 | 0.075 | 1 |
+| model DC gain error, -0.7 to +0.7 V (%) | model | model | 0.596 | 0.357 | 0.333 | |
+| off current at rest after a power-up in one step, vdd + vrefp + vrefn, en low (uA), project row | sleep | extracted | 0.0079 | 0.0028 | 0.261 | 1 |
 | wake-up after en rises (cycles), project row | powerdown | extracted | 0 | 0 | 0 | 200 |
 | trim code chosen | trim | extracted | 6 | 1 | 15 | |
-| trim residual, larger of abs(g1 - 1) and abs(g2 - 1) (%), project row, unmet | trim | extracted | 5.21 | 4.29 | 4.26 | 4 |
-| the same from the schematic of the first integrator, at its codes 7, 2 and 15 (%), project row standing in | trim | schematic | 1.65 | 2.67 | 2.13 | 4 |
-| first / second integrator loop bandwidth at that code (MHz), project row | trim | schematic | 5.99 / 6.25 | 5.04 / 5.28 | 7.18 / 7.44 | 4 |
-| trimmed peak SNDR (dB), project row | model | model | 72.47 | 72.47 | 72.69 | 70 |
-| trimmed lowest SNDR, -6 to -1 dBFS (dB), project row | model | model | 69.85 | 69.86 | 69.25 | 66 |
-| lowest SNDR, -6 to -1 dBFS, code 8 (dB) | model | model | 69.52 | 68.99 | 69.48 | |
+| trim residual, larger of abs(g1 - 1) and abs(g2 - 1) (%), project row, unmet | trim | extracted | 5.20 | 4.31 | 4.27 | 4 |
+| the same from the schematic of the first integrator, at its codes 7, 2 and 15 (%), project row standing in | trim | schematic | 1.63 | 2.69 | 2.12 | 4 |
+| first / second integrator loop bandwidth at that code (MHz), project row | trim | schematic | 8.67 / 9.21 | 7.67 / 8.28 | 9.73 / 10.17 | 4 |
+| trimmed peak SNDR (dB), project row | model | model | 71.87 | 72.59 | 73.11 | 70 |
+| trimmed lowest SNDR, -6 to -1 dBFS (dB), project row | model | model | 68.88 | 70.27 | 69.46 | 66 |
+| lowest SNDR, -6 to -1 dBFS, code 8 (dB) | model | model | 68.46 | 68.46 | 69.45 | |
 | decimator testbench failures | decimator | RTL | 0 | | | 0 |
 | decimator outputs unknown after reset | decimator | RTL | 0 | | | 0 |
 | decimator route violations | flow | layout | 0 | | | 0 |
-| decimator setup slack, slow / fast Liberty (ns) | flow | layout | 386.77 / 387.70 | | | 0 |
-| decimator hold slack, slow / fast Liberty (ns) | flow | layout | 0.580 / 0.152 | | | 0 |
+| decimator setup slack, slow / fast Liberty (ns) | flow | layout | 209.20 / 212.03 | | | 0 |
+| decimator hold slack, slow / fast Liberty (ns) | flow | layout | 0.668 / 0.182 | | | 0 |
 
 The `ota1` and `ota2` benches open each integrator's differential loop and
 its CMFB loop at the OTA's gates, where the input pair's gate capacitance
@@ -106,7 +106,8 @@ the design code and at trim codes 0 and 15, and `make crossings` reads them
 at ff, 1.62 V and 85 C too (doc/crossings.rst).
 
 The power-down rows are the project's own. The off current is read at
-rest by the `sleep` bench, 1 ms after a power-up from 0 V with en low, and
+rest by the `sleep` bench, 1 ms after a power-up from 0 V in one step with
+en low (another start can reach another rest; datasheet, Power-down), and
 the wake-up by the `powerdown` bench, which converts, sleeps for 16 periods
 and wakes. The supply current at tt is 87.9 uA against the 88.1 uA of the
 loop before the power modes: the longer head switches that keep the
@@ -123,28 +124,23 @@ supply current counts the vrefp
 pin current that is not the DAC's (the common-mode divider in the bias),
 read in the operating point at the start of the loop run, where the DAC
 window is closed. signoff/doorza_int1.toml ends in `SIGNOFF PASS`.
-In the CI run on a clean clone of commit 3b11ab7, whose circuits, benches
+In the CI run on a clean clone of commit 42c9d87, whose circuits, benches
 and configurations these sources keep, signoff/doorza.toml ends in
 `SIGNOFF OPEN`: every row is met but the trim residual with the first
 integrator extracted, a project row that stands on the pending list with a
 reason that starts with 'tool:' (the extraction's overlap term, design
 review M2), and all five planted faults are caught. The jitter stretch row
-is printed as unmet and gates nothing. The CI run before it, on commit
-b65820c, gave the same figures but none for the agreement at ff_hot: the
-agree bench passed its 25-minute allowance, with simulator-accuracy and
-DC-transfer runs beside CI, and sign-off counted the row as an error. The
-bench is now allowed 40 minutes (design notes) and took 24 to 25 minutes a
-corner in the green run.
+is printed as unmet and gates nothing.
 
-That run took 91 minutes on 8 cores against the plan's 30: unit tests
-174 s, `signoff/doorza_int1.toml` 21 s and `signoff/doorza.toml` 5,274 s,
-of which its rows 2,629 s and its five faults 2,644 s (each stage's time as
-make and signoff printed it; one simulator-accuracy run shared the machine
-at the lowest priority, and a second at normal priority for its first 35
-minutes). The whole-loop benches took 13 to 25 minutes a corner under CI's
-own load (loop 21 to 23 against its allowance of 30), against about 6
-before the capacitor trim, and the wake-up fault runs the power-down bench
-at each corner in turn. The CI time stands on the pending list.
+That run took 107 minutes on 8 cores against the plan's 30: unit tests
+159 s, `signoff/doorza_int1.toml` 19 s and `signoff/doorza.toml` 6,210 s,
+of which its rows 2,731 s and its five faults 3,478 s (each stage's time as
+make and signoff printed it, with nothing else running for all but its
+last two minutes, when a flow run and the model at the crossings started
+at low priority). The whole-loop benches take 13 to 25 minutes a corner
+under CI's own load, against about 6 before the capacitor trim, and the
+wake-up fault runs the power-down bench at each corner in turn. The CI time
+stands on the pending list.
 
 The DC error reads 0 or 1 % FS (one bit in 200) because a second-order loop
 at a DC input of half full scale settles into a periodic pattern whose
@@ -156,15 +152,15 @@ leaves out the noise of the bias block and of the second integrator, which
 the schematic row carries, so the schematic row is the one for the whole
 chain.
 
-The jitter stretch row is unmet at tt and ss_cold (2.13, 1.16 and 0.75 dB
-against 1 dB; model, CI run); it gates nothing and stands on the pending
-list. With the second DAC coefficient at 3.33
+The jitter stretch row is unmet at tt (1.49, 0.22 and 0.56 dB at tt,
+ss_cold and ff_hot against 1 dB; model, CI run); it gates nothing and
+stands on the pending list. With the second DAC coefficient at 3.33
 the quantization floor fell and the noise of 100 ps rms on each window
-edge did not, so the loss grew while the SNDR with jitter rose to 71.01,
-71.12 and 71.03 dB. With the coefficient at 2.5 the same row read 0.64,
+edge did not, so the loss grew while the SNDR with jitter rose to 71.31,
+71.40 and 71.49 dB. With the coefficient at 2.5 the same row read 0.64,
 0.20 and 0.52 dB and the SNDR with jitter at tt about 70 dB (a CI run on a
 commit not kept in history; design notes, Capacitor trim). The asymmetry
-stretch row is met, at 0.95 dB at tt; a loss below zero means no loss that the SNDR's spread of about a decibel from one
+stretch row is met, at 0.50 dB at tt; a loss below zero means no loss that the SNDR's spread of about a decibel from one
 amplitude to the next can show. The datasheet (`doc/datasheet.rst`) gives
 every figure with its minimum, typical and maximum, and the DC transfer and
 overload runs.
@@ -256,8 +252,8 @@ first integrator's change of state. On commit b65820c the gain error is
 largest error against the input 0.46 and 0.43 % FS (`doc/dc_transfer.rst`,
 86 minutes with four runs side by side and other runs beside them; each run
 took about 4.6 times the CPU of the same run before the capacitor trim).
-The model's gain error on the same inputs is +0.624 % and +0.319 % (CI
-run): the model reads ss_cold's gain error 0.2 % low. `make overload` drives +1.0 V (1.25 of full
+The model's gain error on the same inputs is +0.596 % and +0.357 % (CI
+run): the model reads ss_cold's gain error 0.18 % low. `make overload` drives +1.0 V (1.25 of full
 scale) for 100 cycles and then +0.4 V at tt. Every 128-cycle window reads
 within 2 % FS of 0.5 from 28 cycles after the step on, and every integrator
 output is back within 0.5 V of 0.9 V after 26 cycles (`doc/overload.rst`,
@@ -283,8 +279,11 @@ ran at tt, ss_cold and ff_hot by `make modes` on commit f9ca3bc
 The supply-bounce case has 1 nH and 0.5 Ohm in each of vdd and vss, the
 macro's own decoupling only and 0.5 pF on dout. dout is retimed by an SR
 latch that is open only from the window's close to the next rising edge,
-so its driver switches after the DAC's heads are off, and the Td delay
-line runs from its own RC-filtered supply and clock buffer. The deck holds
+which normally keeps dout's driver still while the DAC's heads are on; a
+whole-loop run outside the project's benches, with one mismatch sample of
+the kit's models, showed the latch changing state as the window opened,
+with neither of its inputs active. The Td delay line runs from its own RC-filtered supply and clock
+buffer. The deck holds
 the time step under 0.05 ns for 13 ns after each clock edge, because at the
 loop benches' 1 ns step the Td ramps' integration error alone read up to
 40 ps on cycles whose bit changed. The sleep settling (`make
@@ -320,11 +319,11 @@ bench runs the same search itself, then its edge, ota1 and ota2 decks again
 at the chosen code, and sweeps the trimmed model from -7 to -1 dBFS.
 
 In the CI run on these sources the trim bench chose codes 6, 1 and 15 at
-tt, ss_cold and ff_hot. The loop bandwidth at that code is 5.99 / 6.25,
-5.04 / 5.28 and 7.18 / 7.44 MHz (first / second integrator), against the
+tt, ss_cold and ff_hot. The loop bandwidth at that code is 8.67 / 9.21,
+7.67 / 8.28 and 9.73 / 10.17 MHz (first / second integrator), against the
 row's 4 MHz. The residual, the larger of |g1 - 1| and |g2 - 1|, reads
-5.21, 4.29 and 4.26 % with the first integrator extracted against the
-row's 4 %, and 1.65, 2.67 and 2.13 % from its schematic (codes 7, 2 and
+5.20, 4.31 and 4.27 % with the first integrator extracted against the
+row's 4 %, and 1.63, 2.69 and 2.12 % from its schematic (codes 7, 2 and
 15). Most of the difference is the extraction's metal4-over-metal3 term
 through each MIM unit's top plate (design review M2), which is not on
 silicon and which C2, still a schematic, does not carry: with C1 read
@@ -334,15 +333,15 @@ C1 is drawn at its design value for the same reason, and not made smaller
 by the extracted 0.29 pF.
 
 The model bench runs the same search and reads a trimmed peak SNDR of
-72.47, 72.47 and 72.69 dB against the row's 70 dB, and a trimmed lowest
-SNDR from -6 to -1 dBFS of 69.85, 69.86 and 69.25 dB against 66 dB. The
+71.87, 72.59 and 73.11 dB against the row's 70 dB, and a trimmed lowest
+SNDR from -6 to -1 dBFS of 68.88, 70.27 and 69.46 dB against 66 dB. The
 peak row was missed twice with the second DAC coefficient at 2.5 (69.64,
 69.82 and 70.52 dB in the first CI run of the trim, on a commit not kept
 in history), because that loop's best g was near 0.85 and the trim brings
 g to 1. R2 is now equal to Rd2, which puts the coefficient at 3.33 against
 x1, where the peak is flat over the trimmed g (design notes, Capacitor
-trim). At code 8 the lowest SNDR from -6 to -1 dBFS is 69.52, 68.99 and
-69.48 dB, so with this coefficient ff_hot no longer needs the trim for
+trim). At code 8 the lowest SNDR from -6 to -1 dBFS is 68.46, 68.46 and
+69.45 dB, so with this coefficient ff_hot no longer needs the trim for
 66 dB (63.80 dB at code 8 with the coefficient at 2.5). Both loops' phase
 margins at codes 0 and 15 are in the results table; at ff_hot the
 common-mode loops stay near 62 degrees, under the design goal of 66
@@ -426,7 +425,8 @@ figure with the command that made it.
 The model bench runs at ss with R and C low and at ff with R and C high, at
 code 8 and at its own trimmed code, by `make model-crossings` on the
 schematic, and `doc/model_crossings.rst` holds its figures with the command
-that made them.
+that made them (run on the circuit of commit 42c9d87; every figure with a
+limit met).
 
 ## Ports of doorza_modulator
 
@@ -437,7 +437,7 @@ that made them.
 | vrefp, vrefn | in | 1.3 V and 0.5 V, source impedance of 100 Ohm or less with a bypass capacitor |
 | en | in | 1 converts, 0 powers the macro down; static, 0 to vdd |
 | trim[3:0] | in | capacitor trim code, static, 0 to vdd; C1 and C2 are (22 + code) / 30 of their design value, code 8 the design value |
-| dout | out | NRZ bit, 1 for positive input, decided at a rising clock edge and changing a few ns after the window closes (about Td after the falling edge), so it is stable across the next rising edge; 0 while asleep |
+| dout | out | NRZ bit, 1 for positive input; the bit decided at a rising clock edge appears a few ns after the window closes (about Td after the falling edge) and is valid across the next rising edge, where the decimator takes it; with mismatch the retiming latch can also change state as the window opens, so dout is to be sampled at the rising edge; 0 while asleep |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 The reference limit matters because each window draws 3.2 uA through the first
