@@ -324,6 +324,15 @@ Model
 Datasheet runs and CI
 ---------------------
 
+- The CI run on commit 85d293c, whose circuits, benches and rows are those
+  of the green run on 42c9d87, ended in an error: the loop bench at
+  ff_hot, the loop_duty bench at every corner and the agree bench at
+  ff_hot passed their allowances of 30 and 40 minutes, so dc, eld,
+  dc_duty and the agreement gave no value. The machine ran the same decks
+  about 1.4 to 1.9 times slower than in the run before (the powerdown
+  bench 27 to 29 minutes a corner against 14 to 18, the loop bench 28 to
+  29 against 21 to 22, read from the runs' file times). patience = 2 in
+  signoff/doorza.toml now doubles every allowance.
 - The decimator's constraints timed bit_in as if dout settled within Td of
   the rising edge (10 ns of maximum input delay), while dout changes about
   Td after the falling edge, so the setup slack (386.77 ns at the slow

@@ -130,7 +130,11 @@ and configurations these sources keep, signoff/doorza.toml ends in
 integrator extracted, a project row that stands on the pending list with a
 reason that starts with 'tool:' (the extraction's overlap term, design
 review M2), and all five planted faults are caught. The jitter stretch row
-is printed as unmet and gates nothing.
+is printed as unmet and gates nothing. The CI run on commit 85d293c, with
+the same circuits, benches and rows, ended in an error because four rows'
+whole-loop benches passed their allowances on a machine running about 1.4
+to 1.9 times slower; every allowance is now doubled (design notes,
+Datasheet runs and CI), and no CI run has been made since.
 
 That run took 107 minutes on 8 cores against the plan's 30: unit tests
 159 s, `signoff/doorza_int1.toml` 19 s and `signoff/doorza.toml` 6,210 s,
