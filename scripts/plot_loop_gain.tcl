@@ -13,16 +13,26 @@ proc fail {message} {
 }
 
 # COPY OF THE OTA1 BENCH
-# The copy writes the loop gain of the differential run before the deck
-# moves on to the CMFB loop.
-set channel [open benches/ota1.sp r]
-set text [read $channel]
-close $channel
-set marker "let loop_phase = 180 / pi * cph(loopgain)\n"
-if {[string first $marker $text] < 0} {
-    fail "benches/ota1.sp has no line [string trim $marker]"
+# The copy takes the loop lines inline and writes the loop gain of the
+# differential run before the deck moves on to the CMFB loop.
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
-set text [string map [list $marker "${marker}set wr_singlescale\nset wr_vecnames\noption numdgt=9\nwrdata ota1_loop_gain.dat loop_db loop_phase\n"] $text]
+set text [read_text benches/ota1.sp]
+set loops ".include benches/ota_loops.sp\n"
+if {[string first $loops $text] < 0} {
+    fail "benches/ota1.sp has no line [string trim $loops]"
+}
+set lines [read_text benches/ota_loops.sp]
+set marker "let loop_phase = 180 / pi * cph(loopgain)\n"
+if {[string first $marker $lines] < 0} {
+    fail "benches/ota_loops.sp has no line [string trim $marker]"
+}
+set lines [string map [list $marker "${marker}set wr_singlescale\nset wr_vecnames\noption numdgt=9\nwrdata ota1_loop_gain.dat loop_db loop_phase\n"] $lines]
+set text [string map [list $loops $lines] $text]
 file mkdir [file dirname $deck]
 set channel [open $deck w]
 puts -nonewline $channel $text

@@ -1,5 +1,5 @@
 # OTA BENCH ON A KNOWN LOOP
-# The ota1 bench's own lines must read the exact margins of
+# The ota1 bench's own loop lines must read the exact margins of
 # tests/cases/ota_known_loop.sp, where the voltage-only ratio reads more
 # than 5 deg high.
 
@@ -99,9 +99,12 @@ file mkdir $folder
 set channel [open [file join $root benches ota1.sp] r]
 set text [read $channel]
 close $channel
-set include ".include benches/ota_body.sp"
-check "ota1 bench includes its body" [expr {[string first $include $text] >= 0}]
-set text [string map [list $include ".include [file join $root tests cases ota_known_loop.sp]"] $text]
+set body ".include benches/ota_body.sp"
+set loops ".include benches/ota_loops.sp"
+check "ota1 bench includes its body and its loop lines" \
+    [expr {[string first $body $text] >= 0 && [string first $loops $text] >= 0}]
+set text [string map [list $body ".include [file join $root tests cases ota_known_loop.sp]" \
+    $loops ".include [file join $root benches ota_loops.sp]"] $text]
 set deck [file join $folder ota1_known.sp]
 set channel [open $deck w]
 puts -nonewline $channel $text
