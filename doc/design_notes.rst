@@ -332,7 +332,12 @@ Datasheet runs and CI
   about 1.4 to 1.9 times slower than in the run before (the powerdown
   bench 27 to 29 minutes a corner against 14 to 18, the loop bench 28 to
   29 against 21 to 22, read from the runs' file times). patience = 2 in
-  signoff/doorza.toml now doubles every allowance.
+  signoff/doorza.toml now doubles every allowance. The CI run on commit
+  62b8b8d with it was green in 77 minutes: rows 2,254 s and faults
+  2,202 s, against 2,731 s and 3,478 s in the run on 42c9d87, on the same
+  circuits. Read from that run's file times, the loop and loop_duty
+  benches took 17 to 19 minutes a corner (60 allowed), the agree bench 20
+  to 22 (80) and the powerdown bench 14 to 15 (60).
 - The decimator's constraints timed bit_in as if dout settled within Td of
   the rising edge (10 ns of maximum input delay), while dout changes about
   Td after the falling edge, so the setup slack (386.77 ns at the slow

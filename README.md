@@ -124,27 +124,29 @@ supply current counts the vrefp
 pin current that is not the DAC's (the common-mode divider in the bias),
 read in the operating point at the start of the loop run, where the DAC
 window is closed. signoff/doorza_int1.toml ends in `SIGNOFF PASS`.
-In the CI run on a clean clone of commit 42c9d87, whose circuits, benches
+In the CI run on a clean clone of commit 62b8b8d, whose circuits, benches
 and configurations these sources keep, signoff/doorza.toml ends in
 `SIGNOFF OPEN`: every row is met but the trim residual with the first
 integrator extracted, a project row that stands on the pending list with a
 reason that starts with 'tool:' (the extraction's overlap term, design
 review M2), and all five planted faults are caught. The jitter stretch row
-is printed as unmet and gates nothing. The CI run on commit 85d293c, with
-the same circuits, benches and rows, ended in an error because four rows'
-whole-loop benches passed their allowances on a machine running about 1.4
-to 1.9 times slower; every allowance is now doubled (design notes,
-Datasheet runs and CI), and no CI run has been made since.
+is printed as unmet and gates nothing. That run read every figure as the
+CI run on commit 42c9d87 did, which the tables here cite, but the
+decimator's slacks, which follow its new input constraint. The CI
+run on commit 85d293c, with the same circuits, benches and rows, ended in an
+error because four rows' whole-loop benches passed their allowances on a
+machine running about 1.4 to 1.9 times slower; every allowance is now
+doubled (design notes, Datasheet runs and CI).
 
-That run took 107 minutes on 8 cores against the plan's 30: unit tests
-159 s, `signoff/doorza_int1.toml` 19 s and `signoff/doorza.toml` 6,210 s,
-of which its rows 2,731 s and its five faults 3,478 s (each stage's time as
-make and signoff printed it, with nothing else running for all but its
-last two minutes, when a flow run and the model at the crossings started
-at low priority). The whole-loop benches take 13 to 25 minutes a corner
-under CI's own load, against about 6 before the capacitor trim, and the
-wake-up fault runs the power-down bench at each corner in turn. The CI time
-stands on the pending list.
+The run on 62b8b8d took 77 minutes on 8 cores against the plan's 30, with
+nothing else running: unit tests 147 s, `signoff/doorza_int1.toml` 22 s and
+`signoff/doorza.toml` 4,457 s, of which its rows 2,254 s and its five faults
+2,202 s (each stage's time as make and signoff printed it). The run on
+42c9d87 took 107 minutes (rows 2,731 s, faults 3,478 s), so the time moves
+by tens of minutes with the machine's speed. The whole-loop benches take 13
+to 25 minutes a corner under CI's own load, against about 6 before the
+capacitor trim, and the wake-up fault runs the power-down bench at each
+corner in turn. The CI time stands on the pending list.
 
 The DC error reads 0 or 1 % FS (one bit in 200) because a second-order loop
 at a DC input of half full scale settles into a periodic pattern whose
