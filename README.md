@@ -142,11 +142,12 @@ The run on 62b8b8d took 77 minutes on 8 cores against the plan's 30, with
 nothing else running: unit tests 147 s, `signoff/doorza_int1.toml` 22 s and
 `signoff/doorza.toml` 4,457 s, of which its rows 2,254 s and its five faults
 2,202 s (each stage's time as make and signoff printed it). The run on
-42c9d87 took 107 minutes (rows 2,731 s, faults 3,478 s), so the time moves
-by tens of minutes with the machine's speed. The whole-loop benches take 13
-to 25 minutes a corner under CI's own load, against about 6 before the
-capacitor trim, and the wake-up fault runs the power-down bench at each
-corner in turn. The CI time stands on the pending list.
+42c9d87, with the same circuits and benches, took 107 minutes (rows
+2,731 s, faults 3,478 s). In the run on 62b8b8d the whole-loop benches took
+17 to 22 minutes a corner under CI's own load (read from the run's file
+times), against about 6 before the capacitor trim, and the wake-up fault
+runs the power-down bench at each corner in turn. The CI time stands on the
+pending list.
 
 The DC error reads 0 or 1 % FS (one bit in 200) because a second-order loop
 at a DC input of half full scale settles into a periodic pattern whose
